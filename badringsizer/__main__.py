@@ -1,0 +1,39 @@
+import argparse
+import sys
+
+from . import delay_cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badringsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sizing = commands.add_parser("size", help="first hand sizing of the ring core")
+    sizing.add_argument("--out", default="design/ring_vco.json")
+    commands.add_parser("views", help="write the sizes into the xschem schematics")
+    rating = commands.add_parser("rate", help="seconds per simulated ns of a ring-core netlist")
+    rating.add_argument("netlist")
+    rating.add_argument("--ns", type=float, default=20)
+    args = parser.parse_args(argv)
+
+    if args.command == "size":
+        design = delay_cell.size()
+        delay_cell.write(design, args.out)
+        for key, value in design["predictions"].items():
+            print(f"{key} = {value}")
+        print(f"headroom_margin_v = {design['headroom']['margin']}")
+    elif args.command == "views":
+        from . import views
+        views.main(["design/ring_vco.json", "xschem"])
+    elif args.command == "rate":
+        from . import rate
+        result = rate.measure(args.netlist, args.ns)
+        for key, value in result.items():
+            print(f"{key} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except delay_cell.SizingError as error:
+        sys.exit(f"error: {error}")

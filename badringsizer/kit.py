@@ -1,0 +1,56 @@
+"""Corners, temperatures and model sections from the locked specification."""
+
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+MODEL_SECTIONS = {
+    "mos": "cornerMOSlv.lib",
+    "res": "cornerRES.lib",
+    "cap": "cornerCAP.lib",
+}
+
+
+class KitError(ValueError):
+    pass
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} is not valid TOML: {error}") from error
+    if limits.get("kit") != KIT:
+        raise KitError(f"{path} names kit {limits.get('kit')!r}; only {KIT} is supported")
+    if not limits.get("corner"):
+        raise KitError(f"{path} has no corners")
+    return limits
+
+
+def points(limits, row):
+    """Every (corner, vdd, temp) at which a row of the specification is judged."""
+    spec = next((s for s in limits.get("spec", []) if s["name"] == row), None)
+    if spec is None:
+        raise KitError(f"no row {row!r} in the specification")
+    names = spec.get("corners") or [c["name"] for c in limits["corner"]]
+    temps = spec.get("at", {}).get("temp")
+    result = []
+    for corner in limits["corner"]:
+        if corner["name"] not in names:
+            continue
+        for temp in temps or [corner["temp"]]:
+            result.append((corner["name"], corner["vdd"], temp))
+    return result
+
+
+def model_sections(corner):
+    """Library sections of one corner entry: MOS process, and res/cap (typ unless given)."""
+    process = corner["process"]
+    return [
+        (MODEL_SECTIONS["mos"], f"mos_{process}"),
+        (MODEL_SECTIONS["res"], f"res_{corner.get('res', 'typ')}"),
+        (MODEL_SECTIONS["cap"], f"cap_{corner.get('cap', 'typ')}"),
+    ]

@@ -1,0 +1,59 @@
+"""Simulation rate of a ring-core netlist: wall seconds per simulated ns on one thread."""
+
+import os
+import shutil
+import subprocess
+import tempfile
+import time
+from pathlib import Path
+
+DECK = """* rate: ring core at tt, 27 C, one thread
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {netlist}
+Vdd vdd 0 1.2
+Iref ibias 0 20u
+Itl vdd itail {itail}
+Ikick 0 o1p pulse(0 50u 0.2n 0.1n 0.1n 0.3n 1)
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+.control
+set num_threads=1
+tran 5p {stop}n
+meas tran ta when v(o1p)=v(o1n) rise=2
+meas tran tb when v(o1p)=v(o1n) rise=7
+let f_mhz = 5 / (tb - ta) / 1e6
+echo "f_mhz = $&f_mhz"
+.endc
+.end
+"""
+
+
+class RateError(RuntimeError):
+    pass
+
+
+def measure(netlist, stop_ns=20, itail=37.5e-6):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise RateError(f"{netlist} is missing")
+    if shutil.which("ngspice") is None:
+        raise RateError("ngspice not found")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    with tempfile.TemporaryDirectory(prefix="rate_") as folder:
+        shutil.copy(kit, folder)
+        deck = Path(folder) / "rate.sp"
+        deck.write_text(DECK.format(netlist=netlist, itail=itail, stop=stop_ns))
+        start = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+        elapsed = time.monotonic() - start
+    lines = [l for l in result.stdout.splitlines() if l.startswith("f_mhz = ")]
+    if result.returncode != 0 or not lines:
+        raise RateError(f"ngspice failed on {netlist}: {result.stderr[-400:]}")
+    try:
+        frequency = float(lines[0].split("=")[1])
+    except ValueError:
+        raise RateError(f"the ring did not oscillate for five periods in {stop_ns} ns") from None
+    return {"seconds_per_ns": elapsed / stop_ns, "seconds": elapsed, "simulated_ns": stop_ns,
+            "f_mhz": frequency}

@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. The fixes now stand in the architecture under Ring VCO (with its Simulation budget), Charge pump and Faults. This page keeps our own record of the twelve findings R1 to R12. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
+
+In this first landing we have the delay cell and the ring core (schematic, layout, and signoff's drc, lvs and pex), the first hand sizing in ``badringsizer/delay_cell.py`` and the ``core`` testbench on the extracted ring core. The V-to-I converter, the band DAC, the CML-to-CMOS converters, the tune, iq, pnoise and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The frequency at a fixed ``vctrl`` scales as 1 / (R^2 C), because both the swing and the tail current come through rppd. From ss at 85 C to ff at -40 C that is a spread of 1.91, more than the 1.71 span of three 8 % bits, so no code centres the curve at ss and 85 C.
+     - serious
+     - A four-bit multiplying DAC with steps of at most 6 % (span 2.4) scales the whole V-to-I current, so frequency and Kvco move together. Not built yet.
+     - Not yet covered. Planned: tuning_low, tuning_high and kvco at all 15 points, and a sizer test of the code and Kvco at ss 85 C and ff -40 C.
+   * - R2
+     - At ss and -40 C the converter falls from about 0.42 V to 0.33 V of Vgs between 0.6 V and 0.35 V of ``vctrl``, with 8.6 times less current. Under the Kvco ceiling the lower half of the window tunes at most 90 MHz, against the 103 MHz needed, and tuning_low fails.
+     - serious
+     - The multiplying DAC of R1 keeps the curve shape at every code and brings the half step down to 16 MHz. The sizer checks f at 0.35 V at ss and -40 C and Kvco at ff and -40 C before layout. Not built yet.
+     - Not yet covered. Planned: tuning_low at ss and -40 C, and the sizer test of R1.
+   * - R3
+     - The I/Q budget left out the converters. Measured at one crossing after them, their offsets add about 4 degrees at 3 sigma, and 5 fF more on the wire that closes the ring gives -0.9 degrees.
+     - serious
+     - The figure is the lag of the fundamental, taken as the mean of the rising and falling differential crossings, which cancels converter offsets to first order. The budget is split by RSS (cells 1.1 degrees, converters 0.6, wiring 0.2), and converter gates are counted in the load. The four cells are placed two by two in the ring core layout.
+     - Not yet covered. Planned: iq_error with 40 samples, iq_error_corners, a unit test of the lag measurement on synthetic edges with known lag and offset, and the quad_cap_doubled fault.
+   * - R4
+     - At about 0.8 s per simulated ns for the whole cell, the planned testbenches need hours of CI on two cores, and a 5 us phase-noise record runs past the 30-minute limit of one run.
+     - serious
+     - Every testbench has a budget in simulated ns, with one or two transients per point on staircases of about 12 ns plateaus, iq samples started from the stored code and ``vctrl``, phase noise from about 300 cycles of period jitter and closed-loop runs started by .ic. The rate of the extracted core is measured first.
+     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget, so far the ``core`` deck alone. ``.ci/run`` prints its wall time and the core count, which are read at each review. Budgets of the testbenches not built yet are not yet covered.
+   * - R5
+     - Halving only the ring tails leaves the replica, ``vbp`` and the load resistance as they were. The ring runs at half current and half swing with the same delay, so tail_w_halved fails neither tuning_high nor supply_current.
+     - serious
+     - The fault halves every output device of the tail mirror, ring and replica alike. tuning_high then fails by value, and supply_current fails as not measured because the 528 MHz search (in may_fail) cannot reach its point.
+     - Not yet covered. Planned: the faults tail_w_halved_tuning and tail_w_halved_current.
+   * - R6
+     - Opening the OTA output leaves ``vbp`` held by the compensation capacitor to ``vdd``. In a transient pushing then passes, and from a fresh operating point the loads turn off and the run is void.
+     - serious
+     - The fault cuts the wire from the replica output to the OTA sense input and ties that input to ``vss``, so ``vbp`` rails low and pushing fails by value. Moving the compensation capacitor to ground was rejected because it weakens supply rejection.
+     - Not yet covered. Planned: the fault replica_feedback_open.
+   * - R7
+     - At 1.1 V, ss and -40 C with the worst-case swing, the common source at the crossing settles near 0.29 V while the tail and its cascode need 0.30 V. The cascode loses its gain where the delay is set, and pushing rises to 10 to 20 %/V.
+     - serious
+     - The tail is sized at the crossing, with tail and cascode near Vdsat = 0.1 V and 0.1 V to spare at that corner. The hand sizing in ``badringsizer/delay_cell.py`` checks this condition.
+     - ``tests/test_delay_cell.py`` holds the headroom check to a hand calculation and takes cases just below and just above its limit. The headroom at the transient minimum and the pushing row at all 15 points are not yet covered.
+   * - R8
+     - The ``ibias`` copy under the swing resistor and the PMOS fold from the V-to-I converter have drains that follow ``vdd``. Uncascoded at L = 0.5 um, each gives 10 to 20 %/V of pushing, and the DAC outputs add the same.
+     - serious
+     - Every supply-facing current path is cascoded and held to a pushing budget of 1 %/V. In the ring core the tail mirror and the ``ibias`` copy are cascoded. The fold and the DAC are not built yet.
+     - Not yet covered. Planned: pushing at all 15 points, and the sizer's per-path pushing prediction compared once with a simulation.
+   * - R9
+     - The 20 fF pin alone takes 12.7 uA at 528 MHz, and a two-inverter taper switches about 50 fF, so each converter needs about 40 uA rather than 25.
+     - minor
+     - Four converters at 40 uA on cells 1 and 3, and dummy input stages at 10 uA on cells 2 and 4. The plan totals 1.04 mA at tt and about 1.2 mA at ss and 85 C. Not built yet.
+     - Not yet covered. Planned: supply_current at ss and 85 C.
+   * - R10
+     - A symmetric netlist ramped with its supply stays balanced, and growth from a rounding-level seed takes about 57 ns, past the 50 ns of the startup row.
+     - minor
+     - Every VCO testbench gives the ring the same short current pulse into one node of cell 1. trnoise cannot serve, because it does not repeat under sign-off.
+     - The ``core`` testbench applies the kick and prints the start time. The startup row is not yet covered.
+   * - R11
+     - The charge-pump configuration has no VCO, PFD or divider, so a glitch measured "with the loop in lock" cannot be set up.
+     - minor
+     - The glitch is measured on a first-cut loop filter precharged to the typical lock voltage, with equal minimum-width up and down pulses at 33 MHz.
+     - Not yet covered. Planned: the glitch row.
+   * - R12
+     - Mismatch samples run only at tt and 27 C, so the I/Q row says nothing of the other 14 points.
+     - minor
+     - The binding row iq_error_corners takes the same lag without mismatch at all 15 points from the tune testbench.
+     - Not yet covered. Planned: iq_error_corners.
+
+Cases from the second review
+----------------------------
+
+The cases are entered here as they are checked.

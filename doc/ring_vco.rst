@@ -1,0 +1,99 @@
+Ring core
+=========
+
+The ring core is the first part of the 528 MHz VCO that is drawn, laid out and judged by ``signoff``. It holds the four delay cells, the half-scaled replica with its OTA, the swing reference, the bias from ``ibias`` and the cascoded tail mirror. The V-to-I converter, the band DAC and the CML-to-CMOS converters of the full ``ring_vco`` cell come later, so the core takes its tail reference as a current into the pin ``itail``.
+
+Circuit
+-------
+
+Each delay cell is an NMOS input pair with PMOS triode loads on ``vbp``, a cascoded NMOS tail and one MIM capacitor from each output to ``vss``. Cell 1 takes its inputs crossed from cell 4, which closes the ring with one inversion.
+
+The replica is half of one cell with its input held at ``vdd``, so its single load carries the whole (halved) tail current. A folded-cascode OTA with an NMOS input pair compares the replica output ``rep`` with ``vsref`` and drives ``vbp``. The compensation capacitor ``CC`` ties ``vbp`` to ``vdd``. We chose a folded cascode over a five-transistor OTA because ``vbp`` must reach about 0.25 V at 1.1 V, below the floor of a simple OTA whose inputs sit near 0.8 V.
+
+``vsref`` is the drop of a cascoded copy of ``ibias`` across four series rppd segments hanging from ``vdd``. The ``ibias`` pin sinks 20 uA through a wide-swing cascoded PMOS mirror, which also feeds the NMOS bias ``vnb`` (through a cascoded diode, so the swing-reference sink sees the same drain voltage as its reference) and the cascode bias ``vcb``.
+
+The tail mirror is fed from ``itail`` at a ratio of 1 to 4. The pin is the cascode gate, and an rppd between it and the tail gate ``vtn`` sets the tail's drain voltage. The resistor drop is the cascode's larger Vgs (L = 0.2 um against 0.3 um for the tail) plus the tail's Vdsat and 80 mV for body effect.
+
+.. list-table:: Ports of ``ring_core``
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground; ``vss`` is the only net that taps the substrate
+   * - ibias
+     - input
+     - 20 uA sunk by the chip bias generator
+   * - itail
+     - input
+     - tail reference, 37.5 uA for 150 uA in each ring tail
+   * - o1p to o4n
+     - output
+     - the eight ring nodes; I is cell 1, Q is cell 3
+
+Sizing
+------
+
+``python -m badringsizer size`` writes ``design/ring_vco.json`` from a hand sizing on an EKV model of the kit's devices. The model constants (threshold, slope factor and specific current per square, at each corner and temperature, for three lengths) are fitted to ngspice sweeps by ``tools/fit_hand_model.py``, which generated ``badringsizer/handmodel_data.py``. The gm/ID tables of the next issue will replace them.
+
+The sizing follows these steps:
+
+- The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw).
+- The tail and its cascode are sized for a Vdsat (taken as 2 ID / gm) of 0.12 V at tt and 27 C. The input pair starts at an inversion coefficient of 1.5 and is widened until the crossing keeps 0.1 V above the two Vdsat at 1.1 V, ss, -40 C and a swing of 0.435 V.
+- The loads are sized for the full tail current at a drop of 0.4 V with ``vbp`` at 0.37 V.
+- The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 5 fF of wiring.
+- The replica halves every device of a cell, and the tail mirror input is a quarter of a cell's tail stack, finger for finger.
+
+The delay constant k is not ln 2 here. The first schematic run of the core (tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
+
+.. list-table:: Sizes and predictions (``design/ring_vco.json``)
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - input pair
+     - 15 um / 0.13 um, 4 fingers
+   * - loads
+     - 2.8 um / 0.13 um, 2 fingers
+   * - cascode and tail
+     - 43.6 um / 0.2 um and 50.8 um / 0.3 um, 8 fingers each
+   * - load capacitor
+     - 9.8 um x 9.8 um, 145.6 fF
+   * - compensation
+     - 20.5 um x 20.5 um, 634 fF
+   * - predicted frequency at 37.5 uA into ``itail``
+     - 528.2 MHz
+   * - headroom at the crossing (1.1 V, ss, -40 C)
+     - 0.13 V above the two Vdsat, against 0.1 V required
+
+Findings of the first runs
+--------------------------
+
+The ring does not switch fully. With triode loads and 0.4 V of swing, the gain of a cell at the crossing is bounded by about (gm/ID) (Vsw / 2), near 3 even in weak inversion. With this gain the four-stage ring runs close to its linear regime and reaches only about half of the replica swing. We tried input pairs of 10, 20, 40, 60 and 80 um (schematic, tt, 27 C, 40 ns each): every one swung 0.20 to 0.25 V against 0.40 V in the replica. Lowering ``vbp`` to make the loads more linear raised the swing only to 0.26 V. A cross-coupled NMOS pair on a third of the tail current reached 0.32 V, at 40 % more current. The delay still follows the replica, because the load resistance is Vsw / Itail in both regimes, and the frequency still scales with the tail current. We keep the planned cell and track the swing with the stretch rows ``core_swing`` and ``core_swing_ratio``.
+
+The core pushes about 3 to 4 %/V with an ideal ``itail`` (schematic, tt, 27 C, 1.1 to 1.3 V). Most of it comes from the tail stack: the common source follows ``vdd`` at the crossing, and the cascode passes about a twentieth of that to the tail's drain, where a device at Vds = 0.25 V still moves its current by about 1 % per 10 mV. A cascode of L = 0.2 um instead of 0.13 um brought the ring from 5 to 3.5 %/V. The plan's budget of 1 %/V for each path is not met yet, and the pushing row waits for the V-to-I converter and the tune testbench.
+
+Testbench ``core``
+------------------
+
+``benches/core.sp`` runs the extracted ring core with 20 uA from ``ibias`` and 37.5 uA into ``itail``, kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns, and measures the frequency over five periods after 25 ns. It then scales ``itail`` once by 528 MHz over that frequency and runs again, 80 ns in all. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured as
+   * - f_mhz
+     - five periods of the differential crossing of cell 1 after 25 ns, second run
+   * - swing_v
+     - peak-to-peak of ``o1p`` from 30 to 40 ns
+   * - swing_ratio
+     - swing_v over ``vdd`` less the mean of ``rep``
+   * - idd_ma
+     - mean current from the supply from 30 to 40 ns, which carries ``ibias`` and ``itail`` too
+   * - t_start_ns
+     - from the kick to the first time the differential swing of cell 1 reaches 90 % of its settled peak
+   * - itail_ua
+     - the corrected tail reference

@@ -1,0 +1,47 @@
+import pytest
+
+from badringsizer import budget
+
+
+def test_benches_keep_their_budgets():
+    spent = budget.check("benches")
+    assert set(spent) == set(budget.BUDGET_NS)
+
+
+def test_two_transients_add_up():
+    assert budget.transient_ns("tran 5p 40n\nreset\ntran 5p 40n\n") == pytest.approx(80)
+
+
+def test_times_in_every_unit():
+    assert budget.parse_time("40n") == pytest.approx(40e-9)
+    assert budget.parse_time("0.2u") == pytest.approx(200e-9)
+    assert budget.parse_time("1e-8") == pytest.approx(10e-9)
+
+
+def test_deck_just_over_its_budget_fails(tmp_path):
+    (tmp_path / "core.sp").write_text("* core\n.control\ntran 5p 40n\ntran 5p 40.1n\n.endc\n")
+    with pytest.raises(budget.BudgetError, match="over its budget"):
+        budget.check(tmp_path)
+
+
+def test_deck_at_its_budget_passes(tmp_path):
+    (tmp_path / "core.sp").write_text("* core\n.control\ntran 5p 40n\ntran 5p 40n\n.endc\n")
+    assert budget.check(tmp_path) == {"core": 80}
+
+
+def test_deck_without_a_budget_fails(tmp_path):
+    (tmp_path / "other.sp").write_text("* other\ntran 5p 1n\n")
+    with pytest.raises(budget.BudgetError, match="no budget"):
+        budget.check(tmp_path)
+
+
+def test_garbled_stop_time_fails():
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        budget.transient_ns("tran 5p forty\n")
+    with pytest.raises(budget.BudgetError, match="without a stop time"):
+        budget.transient_ns("tran 5p\n")
+
+
+def test_empty_bench_folder_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no bench decks"):
+        budget.check(tmp_path)

@@ -1,0 +1,41 @@
+# badringsizer
+
+badringsizer sizes the 528 MHz reference loop of a band-group-1 UWB local-oscillator chain and proves every sized block in the IHP SG13G2 kit at 1.2 V. The loop is an integer-N PLL around a four-stage differential ring VCO. The sizer is a Python package that writes device sizes to `design/NAME.json`, and the schematics and layouts are built from that file. Sign-off is judged by the `signoff` command, not by checks of our own.
+
+In this first landing we have the delay cell and the ring core (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, and a `core` testbench on the extracted ring core. Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
+
+## Tools
+
+These must be on the machine before the commands below are run:
+
+- ngspice and xschem on `PATH`
+- the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), with `PDK=ihp-sg13g2` in the environment
+- `signoff`, the sign-off command, installed in `/opt/signoff` and not part of this repository
+- Python 3.11; both commands install the package with `pip install -e .`, which brings numpy, scipy, optuna, jinja2, spicelib, pytest, matplotlib and the klayout Python module from PyPI
+
+xschem needs a `~/.xschem` folder, which both commands create.
+
+## Commands
+
+    make signoff    # size the ring core, build its views, run signoff on the default specification
+    make test       # the tests
+
+`make signoff` runs `signoff run signoff/ring_vco.toml`, which includes the locked specification `signoff/ring_vco.limits.toml`. A run takes minutes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, with its reason.
+
+`make` alone builds every netlist and layout from source into `build/`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Repository
+
+| folder | contains |
+| --- | --- |
+| `badringsizer/` | the sizer package, starting with the delay-cell hand sizing |
+| `xschem/` | schematics, netlisted with the kit's xschemrc into `build/` |
+| `layout/` | layout scripts on `klayout.db` that place the kit's SG13_dev PCells and draw all wiring |
+| `benches/` | ngspice testbenches that the sign-off rows judge |
+| `signoff/` | sign-off configurations, the locked limits files and the pending list |
+| `design/` | the sizer's output, one JSON file per block, committed |
+| `doc/` | project documents in reStructuredText, among them our table of the design review findings |
+| `tests/` | pytest tests of the sizer |
+| `tools/` | generators of committed data, such as the fit of the hand model behind the first sizing |
+
+GDS, extracted netlists, waveforms and logs stay out of git. `signoff` leaves `spec/table.md` and `spec/values.csv` in the root after a run, and those are ignored too.
