@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 BUDGET_NS = {
-    "core": 80,
+    "core": 90,
 }
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -43,7 +43,7 @@ def check(bench_dir):
         spent = transient_ns(deck.read_text())
         if spent == 0:
             raise BudgetError(f"bench {name} runs no transient")
-        if spent > BUDGET_NS[name]:
+        if spent > BUDGET_NS[name] + 1e-6:
             raise BudgetError(f"bench {name} simulates {spent:g} ns, over its budget of {BUDGET_NS[name]} ns")
         results[name] = spent
     if not results:

@@ -78,7 +78,67 @@ Findings
      - The binding row iq_error_corners takes the same lag without mismatch at all 15 points from the tune testbench.
      - Not yet covered. Planned: iq_error_corners.
 
+Findings of the first runs
+--------------------------
+
+These came from our own schematic runs of the ring core, described in *Ring core*, section Findings of the first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - With triode loads and 0.4 V of replica swing, a cell's gain at the crossing stays near 3, so the ring swings about half of the replica swing at every input-pair width tried (10 to 80 um).
+     - minor
+     - None yet. The delay still follows the replica's load resistance, so the tuning law holds. A cross-coupled pair reached 0.32 V at 40 % more current and was not taken.
+     - The stretch rows core_swing and core_swing_ratio of the ``core`` testbench.
+   * - F2
+     - With an ideal ``itail`` the core pushes 3 to 4 %/V at tt, because the tail stack passes part of the common-source movement at the crossing to the tail current.
+     - serious
+     - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V). The 1 %/V budget a path is not met yet.
+     - Not yet covered. The pushing row waits for the V-to-I converter and the tune testbench.
+
 Cases from the second review
 ----------------------------
 
-The cases are entered here as they are checked.
+A second review of the plan and the specification found the five cases below by reading. Each one holds for the plan as written. None of the blocks they concern is built yet, so none could be simulated. Each rule is entered in the description of its open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At power-up ``vctrl`` is 0 V, the match loop drives the replica midpoint to 0 V, the replica's down cell then sinks nothing, and the shared up gate turns the up cells off. The loop may never start, and no row sees it because the match row covers 0.35 to 0.85 V and the loop runs start at lock.
+     - serious
+     - A start-up device keeps the up sources on below about 0.3 V and is off inside the window. One closed-loop run starts from ``vctrl`` = 0 V.
+     - Not yet covered (charge pump and closed loop not built).
+   * - S2
+     - The calibration FSM compares frequencies at ``vctrl`` = 0.6 V, but nothing holds ``vctrl`` there. From 0.35 V it picks a code about four steps too high and puts both lock points below the window.
+     - serious
+     - A calibration input of the charge pump turns its currents off and connects ``vctrl`` to a 0.6 V reference inside the cell until the code is set.
+     - Not yet covered (charge pump and calibration FSM not built).
+   * - S3
+     - A ripple run started at lock through .ic passes ripple_lock with a dead charge pump: the filter holds ``vctrl``, and a slip needs 13.2 MHz of error over the last 40 reference cycles.
+     - serious
+     - The ripple run starts with ``vctrl`` 0.1 V away from lock, early enough for a working loop to recover before the last 40 cycles.
+     - Not yet covered (closed loop not built).
+   * - S4
+     - step.f_error_mhz has only a maximum of 1 MHz, so a loop that stays at 495 MHz prints -33 and passes.
+     - serious
+     - The figure is the absolute value of the mean error from 528 MHz, and its measurement is tested with errors just past 1 MHz on both sides.
+     - Not yet covered (closed loop not built).
+   * - S5
+     - A binary-weighted four-bit DAC cannot give both steps of at most 6 % and a span of 2.4, which is 1.06 to the 15th power. Stretched to 2.4 its lowest step is 9.3 %, 24 MHz from 535 MHz.
+     - serious
+     - The DAC decodes the four bits to 15 branches, each adding at most 6 % of the current below it, and all 15 steps and the span are checked at every corner.
+     - Not yet covered (band DAC not built).

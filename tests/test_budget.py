@@ -19,14 +19,16 @@ def test_times_in_every_unit():
 
 
 def test_deck_just_over_its_budget_fails(tmp_path):
-    (tmp_path / "core.sp").write_text("* core\n.control\ntran 5p 40n\ntran 5p 40.1n\n.endc\n")
+    limit = budget.BUDGET_NS["core"]
+    (tmp_path / "core.sp").write_text(f"* core\n.control\ntran 5p {limit - 10}n\ntran 5p 10.1n\n.endc\n")
     with pytest.raises(budget.BudgetError, match="over its budget"):
         budget.check(tmp_path)
 
 
 def test_deck_at_its_budget_passes(tmp_path):
-    (tmp_path / "core.sp").write_text("* core\n.control\ntran 5p 40n\ntran 5p 40n\n.endc\n")
-    assert budget.check(tmp_path) == {"core": 80}
+    limit = budget.BUDGET_NS["core"]
+    (tmp_path / "core.sp").write_text(f"* core\n.control\ntran 5p {limit - 10}n\ntran 5p 10n\n.endc\n")
+    assert budget.check(tmp_path) == {"core": pytest.approx(limit)}
 
 
 def test_deck_without_a_budget_fails(tmp_path):

@@ -101,15 +101,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=C2
 model=cap_cmim
-w=9.8u
-l=9.8u
+w=8.6u
+l=8.6u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 740 -170 0 0 {name=C1
 model=cap_cmim
-w=9.8u
-l=9.8u
+w=8.6u
+l=8.6u
 m=1
 spiceprefix=X
 }
