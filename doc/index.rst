@@ -6,4 +6,5 @@ badringsizer sizes the 528 MHz reference loop of a UWB local-oscillator chain an
 .. toctree::
    :maxdepth: 1
 
+   ring_vco
    design_review

@@ -48,6 +48,8 @@ The sizing follows these steps:
 
 The delay constant k is not ln 2 here. The first schematic run of the core (tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
 
+The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz.
+
 .. list-table:: Sizes and predictions (``design/ring_vco.json``)
    :header-rows: 1
 
@@ -60,11 +62,11 @@ The delay constant k is not ln 2 here. The first schematic run of the core (tt, 
    * - cascode and tail
      - 43.6 um / 0.2 um and 50.8 um / 0.3 um, 8 fingers each
    * - load capacitor
-     - 9.8 um x 9.8 um, 145.6 fF
+     - 8.6 um x 8.6 um, 112.3 fF
    * - compensation
      - 20.5 um x 20.5 um, 634 fF
    * - predicted frequency at 37.5 uA into ``itail``
-     - 528.2 MHz
+     - 526.2 MHz (extracted: 529 MHz)
    * - headroom at the crossing (1.1 V, ss, -40 C)
      - 0.13 V above the two Vdsat, against 0.1 V required
 
@@ -78,7 +80,7 @@ The core pushes about 3 to 4 %/V with an ideal ``itail`` (schematic, tt, 27 C, 1
 Testbench ``core``
 ------------------
 
-``benches/core.sp`` runs the extracted ring core with 20 uA from ``ibias`` and 37.5 uA into ``itail``, kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns, and measures the frequency over five periods after 25 ns. It then scales ``itail`` once by 528 MHz over that frequency and runs again, 80 ns in all. It prints:
+``benches/core.sp`` runs the extracted ring core with 20 uA from ``ibias`` and 37.5 uA into ``itail``, kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns, and measures the frequency over five periods after 18 ns. It then scales ``itail`` by 528 MHz over that frequency, runs again, takes one secant step from the two runs and runs a third time, 90 ns in all. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -86,14 +88,96 @@ Testbench ``core``
    * - figure
      - measured as
    * - f_mhz
-     - five periods of the differential crossing of cell 1 after 25 ns, second run
+     - five periods of the differential crossing of cell 1 after 18 ns, third run
    * - swing_v
-     - peak-to-peak of ``o1p`` from 30 to 40 ns
+     - peak-to-peak of ``o1p`` from 20 to 30 ns
    * - swing_ratio
      - swing_v over ``vdd`` less the mean of ``rep``
    * - idd_ma
-     - mean current from the supply from 30 to 40 ns, which carries ``ibias`` and ``itail`` too
+     - mean current from the supply from 20 to 30 ns, which carries ``ibias`` and ``itail`` too
    * - t_start_ns
      - from the kick to the first time the differential swing of cell 1 reaches 90 % of its settled peak
    * - itail_ua
      - the corrected tail reference
+
+Results after extraction
+------------------------
+
+``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (288 um2) and ``ring_core`` (2770 um2, 58.3 um x 47.5 um). The ``core`` rows on the extracted netlist, at 27 C, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f (MHz)
+     - swing (V)
+     - swing ratio
+     - current (mA)
+     - start (ns)
+   * - tt
+     - 528.0
+     - 0.215
+     - 0.527
+     - 0.837
+     - 3.46
+   * - ss
+     - 527.7
+     - 0.248
+     - 0.557
+     - 0.944
+     - 3.42
+   * - ff
+     - 527.6
+     - 0.179
+     - 0.484
+     - 0.723
+     - 3.53
+   * - sf
+     - 528.0
+     - 0.212
+     - 0.523
+     - 0.824
+     - 3.46
+   * - fs
+     - 528.0
+     - 0.218
+     - 0.532
+     - 0.843
+     - 3.45
+
+The ss corner needs the most current, because its rppd gives more swing and its MIM more capacitance. The swing rows miss at every corner, as described above.
+
+Simulation rate
+---------------
+
+``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice`` runs the extracted core (165 transistors after finger splitting, 405 capacitors) for 20 ns at tt on one thread. It took 0.79 to 1.03 s per simulated ns on this machine, while other jobs shared the cores. We take 1 s/ns for the extracted core in place of the 0.5 s/ns of the plan. The full VCO adds the converters, the V-to-I converter and the DAC, and will run slower. At 1 s/ns the planned testbenches need:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - points
+     - simulated per point
+     - core-minutes at 1 s/ns
+   * - core
+     - 5
+     - 90 ns
+     - 7.5
+   * - tune
+     - 15
+     - 200 ns
+     - 50
+   * - iq
+     - 40 samples
+     - 30 ns
+     - 20
+   * - startup
+     - 15
+     - 40 ns
+     - 10
+   * - pnoise
+     - 3
+     - 600 ns
+     - 30
+
+That is about 120 core-minutes for the VCO before faults, twice the plan's figure, so the VCO alone fills the 60 minutes of CI on two cores. ``tests/test_budget.py`` holds every deck under ``benches/`` to its budget in ``badringsizer/budget.py``.
