@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.py layout/engine/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts design views test signoff setup clean
+.PHONY: all netlists layouts design views test signoff setup antenna clean
 
 all: netlists layouts
 
@@ -38,6 +38,10 @@ design: build/.setup
 
 views: design
 	$(PYTHON) -m badringsizer views
+
+# signoff's drc runs no antenna rules, so the kit's antenna deck stands in
+antenna: layouts
+	$(PYTHON) -m badringsizer.antenna $(LAYOUTS)
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests

@@ -102,6 +102,11 @@ These came from our own schematic runs of the ring core, described in *Ring core
      - serious
      - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V). The 1 %/V budget a path is not met yet.
      - Not yet covered. The pushing row waits for the V-to-I converter and the tune testbench.
+   * - F3
+     - ``signoff`` runs no antenna rules, and ``vbp`` alone carries about 50 fF of wire to ten gates.
+     - minor
+     - ``make antenna`` runs the kit's antenna deck on every layout and fails on any violation or unreadable report. Both cells have none.
+     - ``make antenna`` in CI, and ``tests/test_antenna.py`` with a planted violation just over and a wire just under the ratio of 200.
 
 Cases from the second review
 ----------------------------

@@ -22,7 +22,7 @@ xschem needs a `~/.xschem` folder, which both commands create.
 
 `make signoff` runs `signoff run signoff/ring_vco.toml`, which includes the locked specification `signoff/ring_vco.limits.toml`. A run takes minutes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, with its reason.
 
-`make` alone builds every netlist and layout from source into `build/`. CI runs `.ci/run`, which installs what it uses, builds, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make` alone builds every netlist and layout from source into `build/`. `make antenna` runs the kit's antenna deck on every layout, because `signoff` runs no antenna rules. It is our only check of something `signoff` does not judge, and CI runs it. CI runs `.ci/run`, which installs what it uses, builds, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Repository
 
