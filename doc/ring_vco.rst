@@ -103,7 +103,13 @@ Testbench ``core``
 Results after extraction
 ------------------------
 
-``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (288 um2) and ``ring_core`` (2770 um2, 58.3 um x 47.5 um). The ``core`` rows on the extracted netlist, at 27 C, from the same run:
+``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (288 um2) and ``ring_core`` (2770 um2, 58.3 um x 47.5 um).
+
+.. figure:: img/ring_core_layout.png
+
+   The ring core as built by ``layout/ring_core.py``: the four cells two by two (X1 X2 over X4 X3) with the ring wires in the column between them, and the bias, replica and OTA on the right under the compensation capacitor. Made by ``klayout -zz -r tools/layout_view.py -rd gds=build/gds/ring_core.gds -rd png=doc/img/ring_core_layout.png``.
+
+Each cell of the ring is the half turn of its diagonal partner, so the wire that closes the ring (X4 to X1) is the image of the wire from X2 to X3. The extracted wiring on the ring nodes is 21.4 to 21.9 fF on cells 1 and 3 and 25.9 to 27.4 fF on cells 2 and 4, and the diagonal pairs agree within 0.15 fF in sum. The ``core`` rows on the extracted netlist, at 27 C, from the same run:
 
 .. list-table::
    :header-rows: 1
