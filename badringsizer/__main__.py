@@ -3,9 +3,27 @@ import sys
 
 from . import delay_cell
 
+PASSED_ON = {
+    "tables": ("gmid", "main_tables"),
+    "lookup": ("gmid", "main_lookup"),
+    "plots": ("gmid", "main_plot"),
+    "pelgrom": ("mismatch", "main_pelgrom"),
+    "headroom": ("headroom", "main"),
+}
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m badringsizer")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in PASSED_ON:
+        import importlib
+        module, function = PASSED_ON[argv[0]]
+        handler = getattr(importlib.import_module(f"badringsizer.{module}"), function)
+        if module == "gmid":
+            return handler(argv[1:], prog=f"python -m badringsizer {argv[0]}")
+        return handler(argv[1:])
+
+    parser = argparse.ArgumentParser(prog="python -m badringsizer",
+                                     epilog="also: " + ", ".join(PASSED_ON) + " (each takes --help)")
     commands = parser.add_subparsers(dest="command", required=True)
     sizing = commands.add_parser("size", help="first hand sizing of the ring core")
     sizing.add_argument("--out", default="design/ring_vco.json")

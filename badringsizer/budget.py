@@ -5,6 +5,7 @@ from pathlib import Path
 
 BUDGET_NS = {
     "core": 90,
+    "crossing": 0,
 }
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -41,7 +42,7 @@ def check(bench_dir):
         if name not in BUDGET_NS:
             raise BudgetError(f"bench {name} has no budget")
         spent = transient_ns(deck.read_text())
-        if spent == 0:
+        if spent == 0 and BUDGET_NS[name] > 0:
             raise BudgetError(f"bench {name} runs no transient")
         if spent > BUDGET_NS[name] + 1e-6:
             raise BudgetError(f"bench {name} simulates {spent:g} ns, over its budget of {BUDGET_NS[name]} ns")

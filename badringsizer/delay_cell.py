@@ -47,8 +47,8 @@ class Targets:
     tail_vdsat: float = 0.12
     cascode_vdsat: float = 0.12
     headroom_margin: float = 0.1
-    input_inversion: float = 1.5
-    load_gate_voltage: float = 0.37
+    input_inversion: float = 0.75
+    load_gate_voltage: float = 0.42
     tail_vds_excess: float = 0.08
     delay_constant: float = DELAY_CONSTANT
     converter_cap: float = 0.0
@@ -112,9 +112,15 @@ def headroom_at_crossing(input_width, input_length, tail_width, tail_length, cas
     """Common-source voltage at the crossing, less the two Vdsat of the tail stack.
 
     At the crossing both gates sit at vdd - swing / 2 and each input device carries half the tail.
+    The input pair's source is its body bias, so the source voltage is found by iteration.
     """
-    vgs = hm.gate_source_voltage(tail_current / 2, input_width, input_length, "nmos", corner, temp)
-    source = vdd - swing / 2 - vgs
+    gate = vdd - swing / 2
+    source = 0.0
+    for _ in range(50):
+        vgs = hm.gate_source_voltage(tail_current / 2, input_width, input_length, "nmos", corner, temp, source)
+        if abs(gate - vgs - source) < 1e-6:
+            break
+        source = max(0.0, gate - vgs)
     vdsat_tail = hm.saturation_voltage(tail_current, tail_width, tail_length, "nmos", corner, temp)
     vdsat_cascode = hm.saturation_voltage(tail_current, cascode_width, cascode_length, "nmos", corner, temp)
     return {
@@ -234,8 +240,8 @@ def size(targets=None):
             "MPB1": mos(pmos, 4.0, 0.5), "MPB2": mos(pmos, 4.0, 0.13),
             "MPN1": mos(pmos, 4.0, 0.5), "MPN2": mos(pmos, 4.0, 0.13),
             "MNBC": mos(nmos, 4.0, 0.13), "MNB": mos(nmos, 4.0, 0.5),
-            "MPC1": mos(pmos, 1.0, 0.5), "MPC2": mos(pmos, 1.0, 0.13), "MNCB": mos(nmos, 0.5, 2.5),
-            "MPV": mos(pmos, 0.4, 1.0), "MNV": mos(nmos, 1.0, 0.5),
+            "MPC1": mos(pmos, 1.0, 0.5), "MPC2": mos(pmos, 1.0, 0.13), "MNCB": mos(nmos, 0.5, 5.0),
+            "MPV": mos(pmos, 0.4, 1.5), "MNV": mos(nmos, 1.0, 0.5),
             "RS1": dict(segment), "RS2": dict(segment), "RS3": dict(segment), "RS4": dict(segment),
             "MNSC": mos(nmos, 4.0, 0.13), "MNS": mos(nmos, 4.0, 0.5),
             "MNOA": mos(nmos, 2.0, 0.5), "MNOB": mos(nmos, 2.0, 0.5), "MNOT": mos(nmos, 4.0, 0.5),

@@ -2,7 +2,7 @@
 
 import math
 
-from .handmodel_data import EKV
+from .handmodel_data import BODY_BIAS, BODY_SHIFT, EKV
 
 THERMAL_VOLTAGE_300K = 0.025852
 
@@ -43,9 +43,28 @@ def gate_overdrive(current, width, length, kind, corner, temp):
     return 2 * n * thermal_voltage(temp) * math.log(math.expm1(math.sqrt(ic)))
 
 
-def gate_source_voltage(current, width, length, kind, corner, temp):
+SURFACE_POTENTIAL = 0.8   # 2 phi_F, V
+
+
+def body_shift(vsb, corner, temp, length):
+    """nmos threshold shift at Vsb, scaled from the fitted shift at BODY_BIAS by the square-root law."""
+    if vsb < 0:
+        raise HandModelError(f"Vsb = {vsb} V forward-biases the source junction")
+    lengths = sorted(l for (c, t, l) in BODY_SHIFT if (c, t) == (corner, temp))
+    if not lengths or not lengths[0] <= length <= lengths[-1]:
+        raise HandModelError(f"no body-effect constants for L = {length} um at {corner}, {temp} C")
+    upper = next(l for l in lengths if l >= length)
+    lower = max(l for l in lengths if l <= length)
+    a, b = BODY_SHIFT[(corner, temp, lower)], BODY_SHIFT[(corner, temp, upper)]
+    shift = a if upper == lower else a + (length - lower) / (upper - lower) * (b - a)
+    root = math.sqrt(SURFACE_POTENTIAL)
+    return shift * (math.sqrt(SURFACE_POTENTIAL + vsb) - root) / (math.sqrt(SURFACE_POTENTIAL + BODY_BIAS) - root)
+
+
+def gate_source_voltage(current, width, length, kind, corner, temp, vsb=0.0):
     vth, _, _ = constants(kind, corner, temp, length)
-    return vth + gate_overdrive(current, width, length, kind, corner, temp)
+    shift = body_shift(vsb, corner, temp, length) if kind == "nmos" and vsb else 0.0
+    return vth + shift + gate_overdrive(current, width, length, kind, corner, temp)
 
 
 def saturation_voltage(current, width, length, kind, corner, temp):

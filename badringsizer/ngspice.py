@@ -75,12 +75,14 @@ def run(job, root, kit=KIT, timeout=TIMEOUT):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
     kit_path = kit_root(kit)
-    folder = Path(root) / job.name
+    folder = Path(root).resolve() / job.name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = (kit_path / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + f"\nset num_threads=1\nset rndseed={job.seed}\n")
     deck = folder / "deck.sp"
-    deck.write_text(render(job.template, job.context))
+    # the rndseed variable alone does not repeat agauss draws in ngspice 45; the seed option does
+    title, _, body = render(job.template, job.context).partition("\n")
+    deck.write_text(f"{title}\n.options seed={job.seed}\n{body}")
 
     environment = {**os.environ, "PDK": kit, "PDK_ROOT": str(kit_path.parent), "OMP_NUM_THREADS": "1"}
     output = folder / "stdout.txt"

@@ -47,3 +47,24 @@ def test_garbled_stop_time_fails():
 def test_empty_bench_folder_fails(tmp_path):
     with pytest.raises(budget.BudgetError, match="no bench decks"):
         budget.check(tmp_path)
+
+
+def test_crossing_bench_mirror_is_four_times_the_core_input():
+    import json
+    import re
+
+    devices = json.load(open("design/ring_vco.json"))["cells"]["ring_core"]["devices"]
+    deck = open("benches/crossing.sp").read()
+
+    def total_width(name):
+        line = re.search(rf"^X{name} .*$", deck, re.M).group(0)
+        values = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+        return float(values["w"]) * float(values.get("m", 1)), float(values["l"])
+
+    for name in ("MTC", "MTI"):
+        width, length = total_width(name)
+        assert width == pytest.approx(4 * devices[name]["w"])
+        assert length == pytest.approx(devices[name]["l"])
+    width, length = total_width("RB")
+    assert width == pytest.approx(4 * devices["RB"]["w"])
+    assert length == pytest.approx(devices["RB"]["l"])

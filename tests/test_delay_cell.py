@@ -8,6 +8,7 @@ import pytest
 
 from badringsizer import delay_cell as dc
 from badringsizer import handmodel as hm
+from badringsizer.handmodel_data import BODY_SHIFT
 
 
 # EQUATIONS AGAINST A HAND CALCULATION
@@ -39,11 +40,25 @@ def test_headroom_against_hand_calculation():
     vth, n, ispec = hm.constants("nmos", "ss", -40, 0.13)
     ut = 0.025852 * 233.15 / 300.15
     ic = 75e-6 / (ispec * 15.0 / 0.13)
-    vgs = vth + 2 * n * ut * math.log(math.exp(math.sqrt(ic)) - 1)
-    assert report["input_vgs"] == pytest.approx(vgs, abs=1e-3)
-    assert report["common_source"] == pytest.approx(1.1 - 0.2175 - vgs, abs=1e-3)
+    overdrive = 2 * n * ut * math.log(math.exp(math.sqrt(ic)) - 1)
+    # the source settles where gate - Vgs(Vsb = source) = source; the shift follows the square-root law
+    shift04 = BODY_SHIFT[("ss", -40, 0.13)]
+    source = 0.8825 - vth - overdrive
+    for _ in range(30):
+        body = shift04 * (math.sqrt(0.8 + source) - math.sqrt(0.8)) / (math.sqrt(1.2) - math.sqrt(0.8))
+        source = 0.8825 - vth - overdrive - body
+    assert report["common_source"] == pytest.approx(source, abs=1e-3)
+    assert report["input_vgs"] == pytest.approx(0.8825 - source, abs=1e-3)
     assert report["margin"] == pytest.approx(
         report["common_source"] - report["tail_vdsat"] - report["cascode_vdsat"], abs=1e-3)
+
+
+def test_body_effect_raises_the_input_vgs():
+    flat = hm.gate_source_voltage(75e-6, 15.0, 0.13, "nmos", "ss", -40)
+    lifted = hm.gate_source_voltage(75e-6, 15.0, 0.13, "nmos", "ss", -40, 0.4)
+    assert lifted - flat == pytest.approx(BODY_SHIFT[("ss", -40, 0.13)], abs=1e-6)
+    with pytest.raises(hm.HandModelError, match="forward-biases"):
+        hm.body_shift(-0.01, "ss", -40, 0.13)
 
 
 def test_sized_design_meets_its_targets():

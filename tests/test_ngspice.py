@@ -71,3 +71,17 @@ def test_one_failure_fails_the_batch(tmp_path):
 def test_shared_run_names_fail(tmp_path):
     with pytest.raises(ng.SimulationError, match="share a run name"):
         ng.run_batch([ng.Job("same", "op_point.sp.j2", POINT)] * 2, tmp_path)
+
+
+def test_same_seed_repeats_its_draw(tmp_path):
+    first = ng.run(ng.Job("first", "random_draw.sp.j2", seed=11), tmp_path).printed["draw"]
+    again = ng.run(ng.Job("again", "random_draw.sp.j2", seed=11), tmp_path).printed["draw"]
+    other = ng.run(ng.Job("other", "random_draw.sp.j2", seed=12), tmp_path).printed["draw"]
+    assert first == again
+    assert first != other
+
+
+def test_relative_run_root(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    result = ng.run(ng.Job("point", "op_point.sp.j2", POINT), "runs")
+    assert result.log.is_file() and result.folder.is_absolute()

@@ -53,7 +53,7 @@ C {ipin.sym} 20 30 0 0 {name=p8 lab=vcn}
 C {ipin.sym} 20 160 0 0 {name=p9 lab=vtn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M4
 l=0.13u
-w=2.8u
+w=3.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -61,7 +61,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 1 {name=M3
 l=0.13u
-w=2.8u
+w=3.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -69,7 +69,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M1
 l=0.13u
-w=15u
+w=30u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -77,7 +77,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -100 0 1 {name=M2
 l=0.13u
-w=15u
+w=30u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -101,15 +101,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=C2
 model=cap_cmim
-w=8.6u
-l=8.6u
+w=7.5u
+l=7.5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 740 -170 0 0 {name=C1
 model=cap_cmim
-w=8.6u
-l=8.6u
+w=7.5u
+l=7.5u
 m=1
 spiceprefix=X
 }

@@ -291,7 +291,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 -60 0 0 {name=MNCB
-l=2.5u
+l=5u
 w=0.5u
 ng=1
 m=1
@@ -305,7 +305,7 @@ C {lab_pin.sym} -260 0 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -300 -400 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -300 -300 0 0 {name=l39 sig_type=std_logic lab=vcp}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -400 0 0 {name=MPV
-l=1u
+l=1.5u
 w=0.4u
 ng=1
 m=1
@@ -559,7 +559,7 @@ spiceprefix=X
 C {lab_pin.sym} 1680 -350 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -400 0 0 {name=MR3
 l=0.13u
-w=1.4u
+w=1.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -567,7 +567,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -260 0 0 {name=MR1
 l=0.13u
-w=7.5u
+w=15u
 ng=2
 m=1
 model=sg13_lv_nmos
