@@ -3,7 +3,7 @@ Design review findings
 
 The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. The fixes now stand in the architecture under Ring VCO (with its Simulation budget), Charge pump and Faults. This page keeps our own record of the twelve findings R1 to R12. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
 
-In this first landing we have the delay cell and the ring core (schematic, layout, and signoff's drc, lvs and pex), the first hand sizing in ``badringsizer/delay_cell.py`` and the ``core`` testbench on the extracted ring core. The V-to-I converter, the band DAC, the CML-to-CMOS converters, the tune, iq, pnoise and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+So far we have the delay cell and the ring core (schematic, layout, and signoff's drc, lvs and pex), the first hand sizing in ``badringsizer/delay_cell.py``, the ``core`` testbench on the extracted ring core and the ``crossing`` testbench on the extracted delay cell. The V-to-I converter, the band DAC, the CML-to-CMOS converters, the tune, iq, pnoise and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
 
 Findings
 --------
@@ -50,8 +50,8 @@ Findings
    * - R7
      - At 1.1 V, ss and -40 C with the worst-case swing, the common source at the crossing settles near 0.29 V while the tail and its cascode need 0.30 V. The cascode loses its gain where the delay is set, and pushing rises to 10 to 20 %/V.
      - serious
-     - The tail is sized at the crossing, with tail and cascode near Vdsat = 0.1 V and 0.1 V to spare at that corner. The hand sizing in ``badringsizer/delay_cell.py`` checks this condition.
-     - ``tests/test_delay_cell.py`` holds the headroom check to a hand calculation and takes cases just below and just above its limit. The headroom at the transient minimum and the pushing row at all 15 points are not yet covered.
+     - The tail is sized at the crossing, with tail and cascode near Vdsat = 0.1 V and 0.1 V to spare at that corner. The hand sizing checks this condition, with the input pair's body effect, and widened the pair to 30 um to meet it.
+     - The binding project row crossing_margin on the extracted delay cell at all five corners, -40, 27 and 85 C and 1.1 V (worst 0.106 V at ss and -40 C). ``tests/test_delay_cell.py`` holds the hand check to a hand calculation with cases just below and above its limit. ``python -m badringsizer headroom`` reports Vds - Vdsat of every transistor at the balanced operating point. The transient minimum is not yet covered.
    * - R8
      - The ``ibias`` copy under the swing resistor and the PMOS fold from the V-to-I converter have drains that follow ``vdd``. Uncascoded at L = 0.5 um, each gives 10 to 20 %/V of pushing, and the DAC outputs add the same.
      - serious
@@ -102,6 +102,16 @@ These came from our own schematic runs of the ring core, described in *Ring core
      - serious
      - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V). The 1 %/V budget a path is not met yet.
      - Not yet covered. The pushing row waits for the V-to-I converter and the tune testbench.
+   * - F4
+     - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where a simulation of the same cell gave 0.07 V.
+     - serious
+     - The hand model carries a fitted body-effect shift, and the pair grew from 15 um to 30 um. The extracted cell now keeps 0.106 V.
+     - The crossing_margin row, and ``tests/test_headroom.py``, which holds the hand model's common source to a simulated operating point within 40 mV.
+   * - F5
+     - At 1.1 V and the hot or cold extreme corners some bias devices leave saturation at the balanced operating point: the OTA's output cascodes where ``vbp`` sits near its floor (ss), and the PMOS cascode of the ``vcb`` branch (ss and ff at 85 C), by up to 0.2 V.
+     - minor
+     - None yet. The replica still holds its reference within 10 mV at those points. The bias network needs its own cascode biases, which is left for the refinement of the VCO.
+     - ``python -m badringsizer headroom --corner ss --temp 85 --vdd 1.1`` shows it. No row judges it yet.
    * - F3
      - ``signoff`` runs no antenna rules, and ``vbp`` alone carries about 50 fF of wire to ten gates.
      - minor

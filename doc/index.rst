@@ -7,4 +7,5 @@ badringsizer sizes the 528 MHz reference loop of a UWB local-oscillator chain an
    :maxdepth: 1
 
    ring_vco
+   sizer
    design_review

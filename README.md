@@ -2,7 +2,7 @@
 
 badringsizer sizes the 528 MHz reference loop of a band-group-1 UWB local-oscillator chain and proves every sized block in the IHP SG13G2 kit at 1.2 V. The loop is an integer-N PLL around a four-stage differential ring VCO. The sizer is a Python package that writes device sizes to `design/NAME.json`, and the schematics and layouts are built from that file. Sign-off is judged by the `signoff` command, not by checks of our own.
 
-In this first landing we have the delay cell and the ring core (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, and a `core` testbench on the extracted ring core. Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
+So far we have the delay cell and the ring core (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, the `core` and `crossing` testbenches on the extracted cells, and the sizer's own device data (gm/ID tables and Pelgrom coefficients). Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
 
 ## Tools
 
@@ -23,6 +23,18 @@ xschem needs a `~/.xschem` folder, which both commands create.
 `make signoff` runs `signoff run signoff/ring_vco.toml`, which includes the locked specification `signoff/ring_vco.limits.toml`. A run takes minutes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, with its reason.
 
 `make` alone builds every netlist and layout from source into `build/`. `make antenna` runs the kit's antenna deck on every layout, because `signoff` runs no antenna rules. It is our only check of something `signoff` does not judge, and CI runs it. CI runs `.ci/run`, which installs what it uses, builds, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Sizer commands
+
+    python -m badringsizer size        # first hand sizing, writes design/ring_vco.json
+    python -m badringsizer views       # writes those sizes into the xschem schematics
+    python -m badringsizer tables      # gm/ID tables of both devices into build/gmid
+    python -m badringsizer lookup nmos --corner tt --temp 27 --l 0.13 --vgs 0.6 --vds 0.6
+    python -m badringsizer pelgrom     # Pelgrom coefficients into build/mismatch
+    python -m badringsizer headroom    # Vds - Vdsat of the ring core at 1.1 V, ss, -40 C
+    python -m badringsizer rate NETLIST   # seconds per simulated ns of a ring-core netlist
+
+`doc/sizer.rst` describes the tables and the coefficients, and `doc/ring_vco.rst` the ring core.
 
 ## Repository
 
