@@ -7,6 +7,7 @@ from pathlib import Path
 from . import delay_cell, kit, ngspice
 
 RING_CELLS = ("x1", "x2", "x3", "x4")
+TRIODE = ("m3", "m4", "mr3")   # the loads, triode by design
 NODES = ("o1p", "xdut.x1.cs", "xdut.x1.tn", "xdut.vbp", "xdut.rep", "xdut.vsref")
 
 
@@ -75,8 +76,10 @@ def main(argv=None):
     for node, value in report["nodes"].items():
         print(f"{node} = {value:.4f} V")
     for name, margin in lowest(report["margins"], len(report["margins"])):
-        print(f"{name}: vds - vdsat = {margin:+.4f} V")
-    below = [name for name, margin in report["margins"].items() if margin < 0]
+        mode = " (triode load)" if name.split("_")[-1] in TRIODE else ""
+        print(f"{name}: vds - vdsat = {margin:+.4f} V{mode}")
+    below = [name for name, margin in report["margins"].items()
+             if margin < 0 and not name.split("_")[-1] in TRIODE]
     if below:
         print(f"out of saturation: {', '.join(below)}")
     return 1 if below else 0

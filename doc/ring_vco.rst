@@ -41,14 +41,14 @@ Sizing
 The sizing follows these steps:
 
 - The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw).
-- The tail and its cascode are sized for a Vdsat (taken as 2 ID / gm) of 0.12 V at tt and 27 C. The input pair starts at an inversion coefficient of 1.5 and is widened until the crossing keeps 0.1 V above the two Vdsat at 1.1 V, ss, -40 C and a swing of 0.435 V.
-- The loads are sized for the full tail current at a drop of 0.4 V with ``vbp`` at 0.37 V.
+- The tail and its cascode are sized for a Vdsat (taken as 2 ID / gm) of 0.12 V at tt and 27 C. The input pair starts at an inversion coefficient of 0.75 and is widened until the crossing keeps 0.1 V above the two Vdsat at 1.1 V, ss, -40 C and a swing of 0.435 V. The pair's source is its body bias, so the hand model adds a fitted body-effect shift and the sizer solves for the source voltage.
+- The loads are sized for the full tail current at a drop of 0.4 V with ``vbp`` at 0.42 V, which keeps ``vbp`` above the OTA's floor at ss and -40 C.
 - The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 5 fF of wiring.
 - The replica halves every device of a cell, and the tail mirror input is a quarter of a cell's tail stack, finger for finger.
 
 The delay constant k is not ln 2 here. The first schematic run of the core (tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
 
-The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz.
+The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz. The input pair has since doubled for headroom, and with 85.6 fF of MIM the core runs about 7 % fast, so this constant needs one more pass.
 
 .. list-table:: Sizes and predictions (``design/ring_vco.json``)
    :header-rows: 1
@@ -56,19 +56,19 @@ The layout adds capacitance that the device count does not show. We took it from
    * - quantity
      - value
    * - input pair
-     - 15 um / 0.13 um, 4 fingers
+     - 30 um / 0.13 um, 4 fingers
    * - loads
-     - 2.8 um / 0.13 um, 2 fingers
+     - 3.5 um / 0.13 um, 2 fingers
    * - cascode and tail
      - 43.6 um / 0.2 um and 50.8 um / 0.3 um, 8 fingers each
    * - load capacitor
-     - 8.6 um x 8.6 um, 112.3 fF
+     - 7.5 um x 7.5 um, 85.6 fF
    * - compensation
      - 20.5 um x 20.5 um, 634 fF
    * - predicted frequency at 37.5 uA into ``itail``
-     - 526.2 MHz (extracted: 529 MHz)
+     - 530.6 MHz (the extracted core needs 35.0 uA for 528 MHz at tt, so it runs about 7 % fast)
    * - headroom at the crossing (1.1 V, ss, -40 C)
-     - 0.13 V above the two Vdsat, against 0.1 V required
+     - 0.134 V above the two Vdsat by the hand model, against 0.1 V required; 0.106 V in the crossing testbench
 
 Findings of the first runs
 --------------------------
@@ -103,7 +103,7 @@ Testbench ``core``
 Results after extraction
 ------------------------
 
-``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (288 um2) and ``ring_core`` (2770 um2, 58.3 um x 47.5 um).
+``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (344 um2) and ``ring_core`` (3074 um2).
 
 .. figure:: img/ring_core_layout.png
 
@@ -116,42 +116,57 @@ Each cell of the ring is the half turn of its diagonal partner, so the wire that
 
    * - corner
      - f (MHz)
+     - itail (uA)
      - swing (V)
      - swing ratio
      - current (mA)
      - start (ns)
    * - tt
-     - 528.0
-     - 0.215
-     - 0.527
-     - 0.837
-     - 3.46
+     - 527.9
+     - 35.0
+     - 0.199
+     - 0.499
+     - 0.789
+     - 1.74
    * - ss
-     - 527.7
-     - 0.248
-     - 0.557
-     - 0.944
-     - 3.42
+     - 528.0
+     - 39.0
+     - 0.223
+     - 0.512
+     - 0.860
+     - 1.64
    * - ff
-     - 527.6
-     - 0.179
-     - 0.484
-     - 0.723
-     - 3.53
+     - 527.5
+     - 30.5
+     - 0.172
+     - 0.476
+     - 0.710
+     - 3.52
    * - sf
-     - 528.0
-     - 0.212
-     - 0.523
-     - 0.824
-     - 3.46
+     - 527.9
+     - 34.4
+     - 0.197
+     - 0.495
+     - 0.776
+     - 1.72
    * - fs
-     - 528.0
-     - 0.218
-     - 0.532
-     - 0.843
-     - 3.45
+     - 527.9
+     - 35.2
+     - 0.201
+     - 0.502
+     - 0.796
+     - 1.75
 
 The ss corner needs the most current, because its rppd gives more swing and its MIM more capacitance. The swing rows miss at every corner, as described above.
+
+Testbench ``crossing``
+----------------------
+
+``benches/crossing.sp`` checks the tail stack of one extracted delay cell at the crossing. Both inputs take the same voltage, the loads get a fixed ``vbp`` of 0.25 V, and a copy of the ring core's mirror input at four times its size (kit devices outside the cell, which ``tests/test_budget.py`` holds to the sizes of ``design/ring_vco.json``) sets 150 uA in the tail. A DC sweep lowers the input common mode, and the figure crossing_margin_v is how far it can fall below vdd - 0.2175 V (the crossing at the worst-case swing) before the tail current drops 2 % below its value there. The binding project row crossing_margin asks for 0.1 V at 1.1 V at all five corners and three temperatures. The worst point is ss at -40 C with 0.106 V, and ff at 85 C has 0.223 V.
+
+The current falls about 1 % for every 100 mV that the common source drops, even well inside saturation. This is the same output conductance that pushes the frequency (see Findings of the first runs).
+
+``python -m badringsizer headroom`` runs the schematic core at its balanced operating point and prints Vds - Vdsat (PSP's ``vdss``) of every transistor. At 1.1 V, ss and -40 C the tail has 0.10 V and the cascode 0.11 V beyond ``vdss``. The loads are triode by design, show as negative and are marked so. Some bias devices leave saturation at the hot and cold extremes, as the design review records.
 
 Simulation rate
 ---------------
