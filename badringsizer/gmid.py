@@ -439,33 +439,28 @@ def plot(table_dir, out_dir, temp=27, length=0.13, vds=0.6, kit=KIT):
                               values["gm"] / (2 * math.pi * values["cgg"]))
         title = f"{DEVICES[device]}, L = {length:g} um, |Vds| = {vds:g} V, {temp} C"
 
+        def finish(figure, axes, xlabel, ylabel, name):
+            axes.set_xlabel(xlabel)
+            axes.set_ylabel(ylabel)
+            axes.set_title(title)
+            axes.grid(True, which="both", alpha=0.3)
+            axes.legend()
+            figure.tight_layout()
+            files.append(out_dir / f"gmid_{device}_{name}.png")
+            figure.savefig(files[-1], dpi=100)
+            pyplot.close(figure)
+
         figure, axes = pyplot.subplots(figsize=(6, 4.2))
         for corner, (current, ratio, _) in curves.items():
             axes.semilogx(current * 1e6, ratio, label=corner)
         axes.set_xlim(1e-3, None)
-        axes.set_xlabel("id/W (uA/um)")
-        axes.set_ylabel("gm/ID (1/V)")
-        axes.set_title(title)
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend()
-        figure.tight_layout()
-        files.append(out_dir / f"gmid_{device}_current.png")
-        figure.savefig(files[-1], dpi=100)
-        pyplot.close(figure)
+        finish(figure, axes, "id/W (uA/um)", "gm/ID (1/V)", "current")
 
         figure, axes = pyplot.subplots(figsize=(6, 4.2))
         for corner, (_, ratio, transit) in curves.items():
             first, last = falling_branch(ratio)
             axes.semilogy(ratio[first:last + 1], transit[first:last + 1] / 1e9, label=corner)
-        axes.set_xlabel("gm/ID (1/V)")
-        axes.set_ylabel("ft (GHz)")
-        axes.set_title(title)
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend()
-        figure.tight_layout()
-        files.append(out_dir / f"gmid_{device}_ft.png")
-        figure.savefig(files[-1], dpi=100)
-        pyplot.close(figure)
+        finish(figure, axes, "gm/ID (1/V)", "ft (GHz)", "ft")
     return files
 
 
