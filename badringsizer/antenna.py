@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .kit import kit_path
+
 TIMEOUT = 600  # s, a clean run of the ring core takes about 8 s
 THREADS = 2  # klayout threads, which the deck takes from --density_thr for the antenna rules too
 
@@ -18,7 +20,7 @@ class AntennaError(RuntimeError):
 
 
 def deck_path():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    kit = kit_path()
     return kit / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 
 

@@ -1,9 +1,11 @@
 """Corners, temperatures and model sections from the locked specification."""
 
+import os
 import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"   # where the machine image installs the kits
 MODEL_SECTIONS = {
     "mos": "cornerMOSlv.lib",
     "res": "cornerRES.lib",
@@ -13,6 +15,11 @@ MODEL_SECTIONS = {
 
 class KitError(ValueError):
     pass
+
+
+def kit_path(kit=KIT):
+    """Folder of an installed kit under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT)) / kit
 
 
 def read_limits(path):

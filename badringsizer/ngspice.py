@@ -12,6 +12,8 @@ import jinja2
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from .kit import kit_path
+
 TEMPLATES = Path(__file__).parent / "templates"
 KIT = "ihp-sg13g2"
 TIMEOUT = 600
@@ -51,7 +53,7 @@ class Result:
 
 
 def kit_root(kit=KIT):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    root = kit_path(kit)
     spiceinit = root / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SimulationError(f"kit {kit} not found under {root.parent} (no {spiceinit})")
@@ -74,17 +76,17 @@ def run(job, root, kit=KIT, timeout=TIMEOUT):
     """Runs one job in root/NAME and returns its raw file, log and every 'name = value' it printed."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
-    kit_path = kit_root(kit)
+    installed = kit_root(kit)
     folder = Path(root).resolve() / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = (kit_path / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    spiceinit = (installed / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + f"\nset num_threads=1\nset rndseed={job.seed}\n")
     deck = folder / "deck.sp"
     # the rndseed variable alone does not repeat agauss draws in ngspice 45; the seed option does
     title, _, body = render(job.template, job.context).partition("\n")
     deck.write_text(f"{title}\n.options seed={job.seed}\n{body}")
 
-    environment = {**os.environ, "PDK": kit, "PDK_ROOT": str(kit_path.parent), "OMP_NUM_THREADS": "1"}
+    environment = {**os.environ, "PDK": kit, "PDK_ROOT": str(installed.parent), "OMP_NUM_THREADS": "1"}
     output = folder / "stdout.txt"
     try:
         with open(output, "w") as handle:

@@ -7,6 +7,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from .kit import kit_path
+
 DECK = """* rate: ring core at tt, 27 C, one thread
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -39,7 +41,7 @@ def measure(netlist, stop_ns=20, itail=37.5e-6):
         raise RateError(f"{netlist} is missing")
     if shutil.which("ngspice") is None:
         raise RateError("ngspice not found")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    kit = kit_path() / "libs.tech/ngspice/.spiceinit"
     with tempfile.TemporaryDirectory(prefix="rate_") as folder:
         shutil.copy(kit, folder)
         deck = Path(folder) / "rate.sp"

@@ -81,7 +81,7 @@ Findings
 Findings of the first runs
 --------------------------
 
-These came from our own schematic runs of the ring core, described in *Ring core*, section Findings of the first runs.
+These came from our own runs of the ring core and its layout, described in *Ring core*, section Findings of the first runs.
 
 .. list-table::
    :header-rows: 1
@@ -102,17 +102,17 @@ These came from our own schematic runs of the ring core, described in *Ring core
      - serious
      - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V with the 15 um pair). A swing reference built from the tail's unit devices gained little and was not kept. The 1 %/V budget a path is not met.
      - Not yet covered. The pushing row waits for the V-to-I converter and the tune testbench.
-   * - F4
+   * - F3
      - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where a simulation of the same cell gave 0.07 V.
      - serious
      - The hand model carries a fitted body-effect shift, and the pair grew from 15 um to 30 um. The extracted cell now keeps 0.106 V.
      - The crossing_margin row, and ``tests/test_headroom.py``, which holds the hand model's common source to a simulated operating point within 40 mV.
-   * - F5
+   * - F4
      - At 1.1 V and the hot or cold extreme corners some bias devices leave saturation at the balanced operating point: the OTA's output cascodes where ``vbp`` sits near its floor (ss), and the PMOS cascode of the ``vcb`` branch (ss and ff at 85 C), by up to 0.2 V.
      - minor
      - None yet. The replica still holds its reference within 10 mV at those points. The bias network needs its own cascode biases, which is left for the refinement of the VCO.
      - ``python -m badringsizer headroom --corner ss --temp 85 --vdd 1.1`` shows it. No row judges it yet.
-   * - F3
+   * - F5
      - ``signoff`` runs no antenna rules, and ``vbp`` alone carries about 50 fF of wire to ten gates.
      - minor
      - ``make antenna`` runs the kit's antenna deck on every layout and fails on any violation or unreadable report. Both cells have none.

@@ -48,7 +48,7 @@ The sizing follows these steps:
 
 The delay constant k is not ln 2 here. The first schematic run of the core (tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
 
-The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz. The input pair has since doubled for headroom, and with 85.6 fF of MIM the core runs about 7 % fast, so this constant needs one more pass.
+The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz. The input pair has since doubled for headroom. With it and 85.6 fF of MIM the core ran at 563.2 MHz, which gives 28 fF a node, and with the MIM resized to 97.3 fF it ran at 530.3 MHz against 528.5 MHz predicted.
 
 .. list-table:: Sizes and predictions (``design/ring_vco.json``)
    :header-rows: 1
@@ -62,11 +62,11 @@ The layout adds capacitance that the device count does not show. We took it from
    * - cascode and tail
      - 43.6 um / 0.2 um and 50.8 um / 0.3 um, 8 fingers each
    * - load capacitor
-     - 7.5 um x 7.5 um, 85.6 fF
+     - 8.0 um x 8.0 um, 97.3 fF
    * - compensation
      - 20.5 um x 20.5 um, 634 fF
    * - predicted frequency at 37.5 uA into ``itail``
-     - 530.6 MHz (the extracted core needs 35.0 uA for 528 MHz at tt, so it runs about 7 % fast)
+     - 528.5 MHz (extracted: 530.3 MHz)
    * - headroom at the crossing (1.1 V, ss, -40 C)
      - 0.134 V above the two Vdsat by the hand model, against 0.1 V required; 0.106 V in the crossing testbench
 
@@ -103,7 +103,7 @@ Testbench ``core``
 Results after extraction
 ------------------------
 
-``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (344 um2) and ``ring_core`` (3074 um2).
+``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (344 um2) and ``ring_core`` (3074 um2, about 60 um x 51 um).
 
 .. figure:: img/ring_core_layout.png
 
@@ -122,40 +122,40 @@ Each cell of the ring is the half turn of its diagonal partner, so the wire that
      - current (mA)
      - start (ns)
    * - tt
-     - 527.9
-     - 35.0
-     - 0.199
-     - 0.499
-     - 0.789
-     - 1.74
-   * - ss
      - 528.0
-     - 39.0
-     - 0.223
-     - 0.512
-     - 0.860
+     - 38.0
+     - 0.203
+     - 0.510
+     - 0.846
+     - 3.45
+   * - ss
+     - 527.8
+     - 42.6
+     - 0.228
+     - 0.524
+     - 0.928
      - 1.64
    * - ff
-     - 527.5
-     - 30.5
-     - 0.172
-     - 0.476
-     - 0.710
-     - 3.52
+     - 527.8
+     - 32.9
+     - 0.175
+     - 0.485
+     - 0.756
+     - 3.50
    * - sf
-     - 527.9
-     - 34.4
-     - 0.197
-     - 0.495
-     - 0.776
-     - 1.72
-   * - fs
-     - 527.9
-     - 35.2
+     - 528.0
+     - 37.4
      - 0.201
-     - 0.502
-     - 0.796
-     - 1.75
+     - 0.505
+     - 0.832
+     - 1.73
+   * - fs
+     - 528.0
+     - 38.2
+     - 0.205
+     - 0.513
+     - 0.853
+     - 3.45
 
 The ss corner needs the most current, because its rppd gives more swing and its MIM more capacitance. The swing rows miss at every corner, as described above.
 

@@ -9,10 +9,11 @@ import klayout.db as db
 import pytest
 
 from badringsizer import antenna
+from badringsizer.kit import kit_path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KLAYOUT = kit_path() / "libs.tech" / "klayout"
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 
 

@@ -9,6 +9,7 @@ import pytest
 from badringsizer import delay_cell as dc
 from badringsizer import handmodel as hm
 from badringsizer.handmodel_data import BODY_SHIFT
+from badringsizer.kit import kit_path
 
 
 # EQUATIONS AGAINST A HAND CALCULATION
@@ -166,8 +167,7 @@ def test_committed_design_is_the_sizer_output():
 # SECOND SIMULATION OF ONE HAND-MODEL POINT
 
 def test_input_vgs_against_ngspice(tmp_path):
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(kit, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), tmp_path)
+    shutil.copy(kit_path() / "libs.tech/ngspice/.spiceinit", tmp_path)
     deck = tmp_path / "vgs.sp"
     deck.write_text("""* input device at the crossing current, ss, -40 C, diode connected
 .lib cornerMOSlv.lib mos_ss
