@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import delay_cell
+from . import delay_cell, ring_vco
 
 PASSED_ON = {
     "tables": ("gmid", "main_tables"),
@@ -34,7 +34,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "size":
-        design = delay_cell.size()
+        design = ring_vco.size()
         delay_cell.write(design, args.out)
         for key, value in design["predictions"].items():
             print(f"{key} = {value}")

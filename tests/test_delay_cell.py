@@ -161,7 +161,8 @@ def test_design_with_a_negative_width_fails(tmp_path):
 
 
 def test_committed_design_is_the_sizer_output():
-    assert dc.load("design/ring_vco.json") == json.loads(json.dumps(dc.size()))
+    from badringsizer import ring_vco
+    assert dc.load("design/ring_vco.json") == json.loads(json.dumps(ring_vco.size()))
 
 
 # SECOND SIMULATION OF ONE HAND-MODEL POINT
