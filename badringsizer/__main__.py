@@ -9,6 +9,7 @@ PASSED_ON = {
     "plots": ("gmid", "main_plot"),
     "pelgrom": ("mismatch", "main_pelgrom"),
     "headroom": ("headroom", "main"),
+    "pushing": ("pushing", "main"),
 }
 
 

@@ -98,10 +98,10 @@ These came from our own runs of the ring core and its layout, described in *Ring
      - None yet. The delay still follows the replica's load resistance, so the tuning law holds. A cross-coupled pair reached 0.32 V at 40 % more current and was not taken.
      - The stretch rows core_swing and core_swing_ratio of the ``core`` testbench.
    * - F2
-     - With an ideal ``itail`` the core pushes 5 to 6 %/V at tt (schematic), because the tail stack passes part of the common-source movement at the crossing to the tail current and the input pair's gate capacitance moves with the common mode.
+     - With an ideal ``itail`` the extracted core pushes +5.6 and +4.9 %/V at tt (``python -m badringsizer pushing``), because the tail stack passes part of the common-source movement at the crossing to the tail current and the input pair's gate capacitance moves with the common mode.
      - serious
      - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V with the 15 um pair). A swing reference built from the tail's unit devices gained little and was not kept. The 1 %/V budget a path is not met.
-     - Not yet covered. The pushing row waits for the V-to-I converter and the tune testbench.
+     - ``python -m badringsizer pushing`` measures it, and ``tests/test_pushing.py`` holds its arithmetic. The locked pushing row waits for the V-to-I converter and the tune testbench.
    * - F3
      - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where a simulation of the same cell gave 0.07 V.
      - serious

@@ -73,9 +73,11 @@ The layout adds capacitance that the device count does not show. We took it from
 Findings of the first runs
 --------------------------
 
-The ring does not switch fully. With triode loads and 0.4 V of swing, the gain of a cell at the crossing is bounded by about (gm/ID) (Vsw / 2), near 3 even in weak inversion. With this gain the four-stage ring runs close to its linear regime and reaches only about half of the replica swing. We tried input pairs of 10, 20, 40, 60 and 80 um (schematic, tt, 27 C, 40 ns each): every one swung 0.20 to 0.25 V against 0.40 V in the replica. Lowering ``vbp`` to make the loads more linear raised the swing only to 0.26 V. A cross-coupled NMOS pair on a third of the tail current reached 0.32 V, at 40 % more current. The delay still follows the replica, because the load resistance is Vsw / Itail in both regimes, and the frequency still scales with the tail current. We keep the planned cell and track the swing with the stretch rows ``core_swing`` and ``core_swing_ratio``.
+The ring does not switch fully. With triode loads and 0.4 V of swing, the gain of a cell at the crossing is bounded by about (gm/ID) (Vsw / 2), near 3 even in weak inversion. With this gain the four-stage ring runs close to its linear regime and reaches only about half of the replica swing. In probe decks that are not kept in the repository (schematic, tt, 27 C, 40 ns each), input pairs of 10, 20, 40, 60 and 80 um all swung 0.20 to 0.25 V against 0.40 V in the replica. Lowering ``vbp`` to make the loads more linear raised the swing only to 0.26 V. A cross-coupled NMOS pair on a third of the tail current reached 0.32 V, at 40 % more current. The ``core`` testbench reproduces the short swing on the extracted core at every corner (see Results after extraction). The delay still follows the replica, because the load resistance is Vsw / Itail in both regimes, and the frequency still scales with the tail current. We keep the planned cell and track the swing with the stretch rows ``core_swing`` and ``core_swing_ratio``.
 
-The core pushes several %/V even with an ideal ``itail`` (schematic, tt, 27 C, 1.1 to 1.3 V, itail held at 37.5 uA). Most of it comes from the tail stack: the common source follows ``vdd`` at the crossing, and the cascode passes about a twentieth of that to the tail's drain, where a device at Vds = 0.25 V still moves its current by about 1 % per 10 mV. A cascode of L = 0.2 um instead of 0.13 um brought the ring from 5 to 3.5 %/V with the 15 um input pair. With the 30 um pair that the headroom needs, the core pushes 5.8 %/V from 1.1 to 1.2 V and 5.1 %/V from 1.2 to 1.3 V, because the larger gate capacitance of the pair also moves with the common mode. A swing reference built from the tail's own unit devices, so that the swing tracks the replica's current, brought this only to 4.8 and 4.5 %/V, and we did not keep it. The plan's budget of 1 %/V for each path is not met, and the pushing row waits for the V-to-I converter and the tune testbench.
+The core pushes about 5 %/V even with an ideal ``itail``. ``python -m badringsizer pushing --netlist build/signoff/ring_vco/netlists/ring_core.spice --itail 38e-6`` runs the extracted core at tt and 27 C with ``itail`` held fixed at 1.1, 1.2 and 1.3 V: 525.5, 528.4 and 531.0 MHz, which is +5.6 %/V from 1.1 to 1.2 V and +4.9 %/V from 1.2 to 1.3 V. The schematic core (the same command with its default netlist) gives +5.7 and +5.1 %/V. Most of it comes from the tail stack. The common source follows ``vdd`` at the crossing, and the cascode passes about a twentieth of that to the tail's drain, where a device at Vds = 0.25 V still moves its current by about 1 % per 10 mV. The rest comes from the input pair's gate capacitance, which moves with the common mode.
+
+In probe decks that are not kept in the repository (schematic, tt, 27 C), a cascode of L = 0.2 um instead of 0.13 um brought the ring from 5 to 3.5 %/V with a 15 um input pair, and a swing reference built from the tail's own unit devices, so that the swing tracks the replica's current, gained less than 1 %/V and was not kept. The plan's budget of 1 %/V for each path is not met, and the locked pushing row waits for the V-to-I converter and the tune testbench.
 
 Testbench ``core``
 ------------------

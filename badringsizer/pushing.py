@@ -1,0 +1,60 @@
+"""Frequency of the ring core against its supply at a fixed itail."""
+
+import argparse
+import tempfile
+from pathlib import Path
+
+from . import kit, ngspice
+
+SUPPLIES = (1.1, 1.2, 1.3)
+
+
+class PushingError(RuntimeError):
+    pass
+
+
+def percent_per_volt(low, high, reference, step):
+    """Signed change of frequency per volt of supply, as % of the reference frequency."""
+    if reference <= 0 or step <= 0:
+        raise PushingError("pushing needs a positive reference frequency and supply step")
+    return (high - low) / reference / step * 100
+
+
+def measure(netlist, corner="tt", temp=27, itail=37.5e-6, limits_path="signoff/ring_vco.limits.toml",
+            root=None, workers=3):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise PushingError(f"{netlist} is missing; run make netlists")
+    entry = next((c for c in kit.read_limits(limits_path)["corner"] if c["name"] == corner), None)
+    if entry is None:
+        raise PushingError(f"no corner {corner!r} in the specification")
+    jobs = [ngspice.Job(f"pushing_{corner}_{temp}_{vdd}", "pushing.sp.j2",
+                        {"sections": kit.model_sections(entry), "temp": temp, "netlist": netlist, "vdd": vdd,
+                         "itail": itail, "stop": 30, "settle": 18, "periods": 5})
+            for vdd in SUPPLIES]
+    results = ngspice.run_batch(jobs, root or tempfile.mkdtemp(prefix="pushing_"), workers=workers)
+    frequency = {}
+    for job, vdd in zip(jobs, SUPPLIES):
+        printed = results[job.name].printed
+        if "f_mhz" not in printed:
+            raise PushingError(f"run {job.name} printed no frequency; log {results[job.name].log}")
+        frequency[vdd] = printed["f_mhz"]
+    low, nominal, high = (frequency[v] for v in SUPPLIES)
+    return {"frequency_mhz": frequency,
+            "low_pct_per_v": percent_per_volt(low, nominal, nominal, 0.1),
+            "high_pct_per_v": percent_per_volt(nominal, high, nominal, 0.1)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badringsizer pushing")
+    parser.add_argument("--netlist", default="build/netlist/ring_core.spice")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--itail", type=float, default=37.5e-6)
+    args = parser.parse_args(argv)
+    result = measure(args.netlist, args.corner, args.temp, args.itail)
+    for vdd, value in result["frequency_mhz"].items():
+        print(f"f_mhz at {vdd} V = {value:.2f}")
+    print(f"pushing 1.1 to 1.2 V = {result['low_pct_per_v']:+.2f} %/V")
+    print(f"pushing 1.2 to 1.3 V = {result['high_pct_per_v']:+.2f} %/V")
+    return 0

@@ -32,6 +32,7 @@ xschem needs a `~/.xschem` folder, which both commands create.
     python -m badringsizer lookup nmos --corner tt --temp 27 --l 0.13 --vgs 0.6 --vds 0.6
     python -m badringsizer pelgrom     # Pelgrom coefficients into build/mismatch
     python -m badringsizer headroom    # Vds - Vdsat of the ring core at 1.1 V, ss, -40 C
+    python -m badringsizer pushing     # frequency of the ring core at 1.1, 1.2 and 1.3 V with itail fixed
     python -m badringsizer rate NETLIST   # seconds per simulated ns of a ring-core netlist
 
 `doc/sizer.rst` describes the tables and the coefficients, and `doc/ring_vco.rst` the ring core.
