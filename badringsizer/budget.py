@@ -6,6 +6,7 @@ from pathlib import Path
 BUDGET_NS = {
     "core": 90,
     "crossing": 0,
+    "pnoise": 600,
 }
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

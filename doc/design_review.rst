@@ -103,7 +103,7 @@ These came from our own runs of the ring core and its layout, described in *Ring
      - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V with the 15 um pair). A swing reference built from the tail's unit devices gained little and was not kept. The 1 %/V budget a path is not met.
      - ``python -m badringsizer pushing`` measures it, and ``tests/test_pushing.py`` holds its arithmetic. The locked pushing row waits for the V-to-I converter and the tune testbench.
    * - F3
-     - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where a simulation of the same cell gave 0.07 V.
+     - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where the crossing testbench on the same cell gave 0.068 V (``signoff sim signoff/ring_vco.toml crossing --corner ss --at vdd=1.1 --at temp=-40 --schematic``, 15 um pair).
      - serious
      - The hand model carries a fitted body-effect shift, and the pair grew from 15 um to 30 um. The extracted cell now keeps 0.106 V.
      - The crossing_margin row, and ``tests/test_headroom.py``, which holds the hand model's common source to a simulated operating point within 40 mV.

@@ -46,7 +46,7 @@ The sizing follows these steps:
 - The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 5 fF of wiring.
 - The replica halves every device of a cell, and the tail mirror input is a quarter of a cell's tail stack, finger for finger.
 
-The delay constant k is not ln 2 here. The first schematic run of the core (tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
+The delay constant k is not ln 2 here. A first schematic probe of the core (a deck not kept in the repository; tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
 
 The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz. The input pair has since doubled for headroom. With it and 85.6 fF of MIM the core ran at 563.2 MHz, which gives 28 fF a node, and with the MIM resized to 97.3 fF it ran at 530.3 MHz against 528.5 MHz predicted.
 
@@ -111,7 +111,7 @@ Results after extraction
 
    The ring core as built by ``layout/ring_core.py``: the four cells two by two (X1 X2 over X4 X3) with the ring wires in the column between them, and the bias, replica and OTA on the right under the compensation capacitor. Made by ``klayout -zz -r tools/layout_view.py -rd gds=build/gds/ring_core.gds -rd png=doc/img/ring_core_layout.png``.
 
-Each cell of the ring is the half turn of its diagonal partner, so the wire that closes the ring (X4 to X1) is the image of the wire from X2 to X3. The extracted wiring on the ring nodes is 21.4 to 21.9 fF on cells 1 and 3 and 25.9 to 27.4 fF on cells 2 and 4, and the diagonal pairs agree within 0.15 fF in sum. The ``core`` rows on the extracted netlist, at 27 C, from the same run:
+Each cell of the ring is the half turn of its diagonal partner, so the wire that closes the ring (X4 to X1) is the image of the wire from X2 to X3.
 
 .. list-table::
    :header-rows: 1
