@@ -10,6 +10,7 @@ PASSED_ON = {
     "pelgrom": ("mismatch", "main_pelgrom"),
     "headroom": ("headroom", "main"),
     "pushing": ("pushing", "main"),
+    "proof": ("proof", "main"),
 }
 
 

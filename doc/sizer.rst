@@ -127,6 +127,47 @@ Pelgrom coefficients
 
 The kit columns are the one-device sigmas of ``sg13g2_moslv_mismatch.lib`` (``delvto_mm`` 3.9 and 2.2 mV um, ``factuo_mm`` 0.5 and 0.33 % um) times sqrt(2). A_VT lies within 4 % of the kit. A_beta is not a clean Pelgrom figure here, because the kit also draws W and L with fixed sigmas (4 nm and 2 nm) that do not shrink with area. dL / L alone is about 1.5 % a device at L = 0.13 um, which is why the pmos A_beta is twice the factuo value and why the fit leans on the smallest geometry. A sizer that needs the current factor at short L should use sigma^2 = A^2 / WL + 2 (sigma_L / L)^2 + 2 (sigma_W / W)^2 with the kit's values. Each geometry's sigma carries about 5 % of sampling spread at 200 pairs.
 
+Proof of the predictions
+------------------------
+
+``python -m badringsizer proof`` holds the hand sizing's frequency and current to ngspice on the netlist that ``signoff`` extracted (``build/signoff/ring_vco/netlists/ring_core.spice``), at the five corners of the specification and 27 C, with the sized 37.5 uA into ``itail``. The prediction scales the swing resistor and the MIM share of the node capacitance by the kit's corner values (rppd sheet 234, 260 and 286 ohm, MIM 0.9, 1 and 1.1 times 1.5 fF/um2) and prints every figure more than 15 % off. CI runs it after ``signoff run``. After the last layout it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f predicted (MHz)
+     - f simulated (MHz)
+     - current predicted (mA)
+     - current simulated (mA)
+   * - tt
+     - 528.5
+     - 523.2
+     - 0.857
+     - 0.837
+   * - ss
+     - 455.4
+     - 479.8
+     - 0.857
+     - 0.831
+   * - ff
+     - 621.3
+     - 582.3
+     - 0.857
+     - 0.844
+   * - sf
+     - 528.5
+     - 529.3
+     - 0.857
+     - 0.834
+   * - fs
+     - 528.5
+     - 520.6
+     - 0.857
+     - 0.840
+
+No figure misses by more than 15 %. The ss and ff frequencies lie 5 % and 7 % inside the prediction, because the MOS corner also moves the delay constant, which the hand model keeps fixed. Kvco has no prediction until the V-to-I converter exists.
+
 Run time
 --------
 
