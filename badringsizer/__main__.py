@@ -11,6 +11,7 @@ PASSED_ON = {
     "headroom": ("headroom", "main"),
     "pushing": ("pushing", "main"),
     "proof": ("proof", "main"),
+    "vi": ("vi", "main"),
 }
 
 

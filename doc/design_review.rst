@@ -21,12 +21,12 @@ Findings
      - The frequency at a fixed ``vctrl`` scales as 1 / (R^2 C), because both the swing and the tail current come through rppd. From ss at 85 C to ff at -40 C that is a spread of 1.91, more than the 1.71 span of three 8 % bits, so no code centres the curve at ss and 85 C.
      - serious
      - A four-bit multiplying DAC with steps of at most 6 % (span 2.4) scales the whole V-to-I current, so frequency and Kvco move together. Not built yet.
-     - Not yet covered. Planned: tuning_low, tuning_high and kvco at all 15 points, and a sizer test of the code and Kvco at ss 85 C and ff -40 C.
+     - On paper only: ``tests/test_vi.py`` predicts the code, the window ends and Kvco at ss 85 C and ff -40 C from the first cut of ``python -m badringsizer vi``, and holds the DAC to 6 % steps. The rows tuning_low, tuning_high and kvco wait for the circuit.
    * - R2
      - At ss and -40 C the converter falls from about 0.42 V to 0.33 V of Vgs between 0.6 V and 0.35 V of ``vctrl``, with 8.6 times less current. Under the Kvco ceiling the lower half of the window tunes at most 90 MHz, against the 103 MHz needed, and tuning_low fails.
      - serious
      - The multiplying DAC of R1 keeps the curve shape at every code and brings the half step down to 16 MHz. The sizer checks f at 0.35 V at ss and -40 C and Kvco at ff and -40 C before layout. Not built yet.
-     - Not yet covered. Planned: tuning_low at ss and -40 C, and the sizer test of R1.
+     - On paper only: the first cut leaves f(0.35 V) at 360 MHz at ss and -40 C. The tuning_low row waits for the circuit.
    * - R3
      - The I/Q budget left out the converters. Measured at one crossing after them, their offsets add about 4 degrees at 3 sigma, and 5 fF more on the wire that closes the ring gives -0.9 degrees.
      - serious

@@ -168,6 +168,15 @@ Proof of the predictions
 
 No figure misses by more than 15 %. The ss and ff frequencies lie 5 % and 7 % inside the prediction, because the MOS corner also moves the delay constant, which the hand model keeps fixed. Kvco has no prediction until the V-to-I converter exists.
 
+V-to-I converter and band DAC
+-----------------------------
+
+The converter and the DAC are not drawn yet. ``python -m badringsizer vi`` makes their first cut on paper, on the tuning law of the extracted core. It runs the core at two fixed tail references (36 and 46 uA into ``itail``) at each of the 15 points of the tuning rows and fits f = a itail^b at each (b is near 0.75, not 1). The converter is modelled as a degenerated NMOS (hand model with body effect) plus a fixed share from ``ibias``, and the DAC as 16 codes of equal ratio 1.06, so every step adds 6 % of the current below it and the span is 1.06^15 = 2.40. At each point the code whose frequency at 0.6 V lies nearest 535 MHz is chosen, and the figures of the tuning rows follow from the curve on the 50 mV grid of the window. A grid search over the converter width, the degeneration and the fixed share keeps the best worst margin.
+
+The cut it found (same command, with ``build/vi/core_law.json`` from the last layout) is a 4 um / 0.5 um converter over 16 kohm with a fixed share of 12 uA. At every one of the 15 points it leaves f(0.35 V) under 450 MHz, f(0.85 V) over 620 MHz and Kvco at 495 and 528 MHz between 300 and 900 MHz/V, with a worst margin of 10.6 %. At ss and -40 C it picks code 12, with 360 and 715 MHz at the window's ends and a Kvco of 741 MHz/V. At ff and -40 C it picks code 4, with the same Kvco.
+
+The hand model reads the converter current high. ``python -m badringsizer vi --compare`` runs the same degenerated device in ngspice: the hand model is 7 to 12 % high at 0.6 and 0.85 V, 17 % high at 0.35 V at tt and 46 % high at ss, -40 C and 0.35 V, where the device is in weak inversion. The gm/ID tables will replace it there. The fold, the DAC's own accuracy and the converters' load are not in this cut.
+
 Run time
 --------
 

@@ -34,6 +34,7 @@ xschem needs a `~/.xschem` folder, which both commands create.
     python -m badringsizer headroom    # Vds - Vdsat of the ring core at 1.1 V, ss, -40 C
     python -m badringsizer pushing     # frequency of the ring core at 1.1, 1.2 and 1.3 V with itail fixed
     python -m badringsizer proof       # predictions against the extracted core at five corners
+    python -m badringsizer vi          # first cut of the V-to-I converter and the band DAC on paper
     python -m badringsizer rate NETLIST   # seconds per simulated ns of a ring-core netlist
 
 `doc/sizer.rst` describes the tables and the coefficients, and `doc/ring_vco.rst` the ring core.

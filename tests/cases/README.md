@@ -6,3 +6,4 @@
 - `garbled_ring_vco.json` is a design file cut off inside its first device, written for the test of `badringsizer.delay_cell.load`.
 - `garbled_sizes.json` is a design file that is not valid JSON, for the test of `badringsizer.views`.
 - `garbled_antenna.lyrdb` is a report of the kit's antenna deck cut off partway, for the test of `badringsizer.antenna`.
+- `core_law.json` is the tuning law f = a itail^b of the extracted ring core at the 15 points, as `python -m badringsizer vi` wrote it to `build/vi/core_law.json` after the last layout.
