@@ -170,6 +170,33 @@ The current falls about 1 % for every 100 mV that the common source drops, even 
 
 ``python -m badringsizer headroom`` runs the schematic core at its balanced operating point and prints Vds - Vdsat (PSP's ``vdss``) of every transistor. At 1.1 V, ss and -40 C the tail has 0.10 V and the cascode 0.11 V beyond ``vdss``. The loads are triode by design, show as negative and are marked so. Some bias devices leave saturation at the hot and cold extremes, as the design review records.
 
+Testbench ``pnoise``
+--------------------
+
+``benches/pnoise.sp`` gives the locked stretch row phase_noise its figure on the ring core, until the full ``ring_vco`` cell exists. It finds the ``itail`` for 528 MHz with two 18 ns runs and a secant step. It then biases a stand-alone delay cell at the ring's operating point (inputs and shorted outputs at the mean ring voltage, ``vbp`` from the core, tail from a copy of the core's mirror input) and reads the short-circuit noise current difference of its outputs with ``.noise`` at 528 MHz. A floating trnoise source of that density goes across the outputs of each of the four cells, with a 20 ps step and an amplitude of sqrt(S / (2 x 20 ps)). The last run lasts 564 ns, and ``python3 -m badringsizer.pnoise`` takes the period jitter from about 287 periods after 20 ns and prints L(1 MHz) = 10 log10(f0^3 sigma_T^2 / (1 MHz)^2), the white-noise case. It also fits the growth of the accumulated jitter against span (near 0.5 on a log scale, as white noise gives).
+
+.. list-table:: ``signoff run`` on the extracted core, stretch row phase_noise (at most -90 dBc/Hz)
+   :header-rows: 1
+
+   * - corner
+     - L(1 MHz) (dBc/Hz)
+     - rms period jitter (fs)
+     - noise density (pA/rtHz)
+   * - tt
+     - -92.7
+     - 1917
+     - 4.67
+   * - ss
+     - -92.7
+     - 1904
+     - 4.87
+   * - ff
+     - -91.2
+     - 2265
+     - 4.50
+
+The margin is 1 to 3 dB and the figure is a score, not a gate: trnoise does not repeat under ``signoff``, and two runs at tt moved by 0.25 dB, close to the 0.36 dB expected from about 290 periods. Flicker noise and the tail's noise are left out. The cell's flicker corner is near 10 MHz, so the real L(1 MHz) is likely worse. By hand, 4kT gamma gm of the pair (gamma = 2/3) and of the triode loads gives 3.8 pA/rtHz a cell, 1.9 dB under the 4.67 pA/rtHz that ``.noise`` reads at tt. The loads give 55 % of the noise, twice the hand value, and the pair's induced gate noise adds 12 %.
+
 Simulation rate
 ---------------
 
@@ -198,7 +225,7 @@ Simulation rate
      - 15
      - 40 ns
      - 10
-   * - pnoise
+   * - pnoise (built, on the ring core)
      - 3
      - 600 ns
      - 30
