@@ -1,7 +1,11 @@
 """The first cut of the whole VCO: every cell of design/ring_vco.json."""
 
-from . import delay_cell
+from . import converter, delay_cell
 
 
 def size():
-    return delay_cell.size()
+    design = delay_cell.size()
+    cells = converter.size()
+    design["cells"].update(cells)
+    design["predictions"]["converter"] = converter.predict(cells)
+    return design

@@ -36,7 +36,7 @@ Findings
      - At about 0.8 s per simulated ns for the whole cell, the planned testbenches need hours of CI on two cores, and a 5 us phase-noise record runs past the 30-minute limit of one run.
      - serious
      - Every testbench has a budget in simulated ns, with one or two transients per point on staircases of about 12 ns plateaus, iq samples started from the stored code and ``vctrl``, phase noise from about 300 cycles of period jitter and closed-loop runs started by .ic. The rate of the extracted core is measured first.
-     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget, so far the ``core`` deck alone. ``.ci/run`` prints its wall time and the core count, which are read at each review. Budgets of the testbenches not built yet are not yet covered.
+     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget: ``core`` 90 ns, ``crossing`` none (DC), ``pnoise`` 600 ns, about 287 periods of jitter. ``.ci/run`` prints its wall time and the core count, which are read at each review. Budgets of the testbenches not built yet are not yet covered.
    * - R5
      - Halving only the ring tails leaves the replica, ``vbp`` and the load resistance as they were. The ring runs at half current and half swing with the same delay, so tail_w_halved fails neither tuning_high nor supply_current.
      - serious
