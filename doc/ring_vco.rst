@@ -36,14 +36,14 @@ The tail mirror is fed from ``itail`` at a ratio of 1 to 4. The pin is the casco
 Sizing
 ------
 
-``python -m badringsizer size`` writes ``design/ring_vco.json`` from a hand sizing on an EKV model of the kit's devices. The model constants (threshold, slope factor and specific current per square, at each corner and temperature, for three lengths) are fitted to ngspice sweeps by ``tools/fit_hand_model.py``, which generated ``badringsizer/handmodel_data.py``. The gm/ID tables of the next issue will replace them.
+``python -m badringsizer size`` writes ``design/ring_vco.json`` from a hand sizing on an EKV model of the kit's devices. The model constants (threshold, slope factor and specific current per square, at each corner and temperature, for three lengths) are fitted to ngspice sweeps by ``tools/fit_hand_model.py``, which generated ``badringsizer/handmodel_data.py``. The gm/ID tables (see *Sizer data*) will replace them.
 
 The sizing follows these steps:
 
 - The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw).
 - The tail and its cascode are sized for a Vdsat (taken as 2 ID / gm) of 0.12 V at tt and 27 C. The input pair starts at an inversion coefficient of 0.75 and is widened until the crossing keeps 0.1 V above the two Vdsat at 1.1 V, ss, -40 C and a swing of 0.435 V. The pair's source is its body bias, so the hand model adds a fitted body-effect shift and the sizer solves for the source voltage.
 - The loads are sized for the full tail current at a drop of 0.4 V with ``vbp`` at 0.42 V, which keeps ``vbp`` above the OTA's floor at ss and -40 C.
-- The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 5 fF of wiring.
+- The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 28 fF of layout capacitance.
 - The replica halves every device of a cell, and the tail mirror input is a quarter of a cell's tail stack, finger for finger.
 
 The delay constant k is not ln 2 here. A first schematic probe of the core (a deck not kept in the repository; tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
