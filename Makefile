@@ -1,6 +1,6 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
-CELLS := delay_cell ring_core
+CELLS := delay_cell ring_core converter converter_dummy
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/engine/*.py)

@@ -60,8 +60,8 @@ Findings
    * - R9
      - The 20 fF pin alone takes 12.7 uA at 528 MHz, and a two-inverter taper switches about 50 fF, so each converter needs about 40 uA rather than 25.
      - minor
-     - Four converters at 40 uA on cells 1 and 3, and dummy input stages at 10 uA on cells 2 and 4. The plan totals 1.04 mA at tt and about 1.2 mA at ss and 85 C. Not built yet.
-     - Not yet covered. Planned: supply_current at ss and 85 C.
+     - Four converters at 40 uA on cells 1 and 3, and dummy input stages at 10 uA on cells 2 and 4. The drawn converter takes 36.6 to 45.0 uA over the 15 points, and its dummy about 21 uA, because it keeps the stage that sets the input's Miller load.
+     - The stretch row converter_current of the ``converter`` testbench (over 40 uA at 9 of 15 points). supply_current at ss and 85 C waits for the ring_vco cell.
    * - R10
      - A symmetric netlist ramped with its supply stays balanced, and growth from a rounding-level seed takes about 57 ns, past the 50 ns of the startup row.
      - minor

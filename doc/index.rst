@@ -7,5 +7,6 @@ badringsizer sizes the 528 MHz reference loop of a UWB local-oscillator chain an
    :maxdepth: 1
 
    ring_vco
+   converter
    sizer
    design_review

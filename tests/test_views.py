@@ -29,11 +29,16 @@ def design_file(tmp_path, edit):
     return path
 
 
-def netlist_devices(path):
-    devices = {}
+def netlist_devices(path, cell):
+    """Devices of one subcircuit of a netlist, by instance name without the X."""
+    devices, inside = {}, False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith("X") and "=" in line:
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("X") and "=" in line:
             devices[words[0][1:]] = dict(word.split("=") for word in words if "=" in word)
     return devices
 
@@ -52,10 +57,10 @@ def resize(cells):
 def test_netlist_carries_every_size(tmp_path, folder):
     path = design_file(tmp_path, resize)
     views.write_sizes(path, folder)
-    subprocess.run(["bash", str(folder / "netlist.sh"), "ring_core", str(tmp_path / "netlist")], check=True)
-
-    netlist = netlist_devices(tmp_path / "netlist" / "ring_core.spice")
-    for cell in json.loads(path.read_text())["cells"].values():
+    for cell_name, cell in json.loads(path.read_text())["cells"].items():
+        subprocess.run(["bash", str(folder / "netlist.sh"), cell_name, str(tmp_path / "netlist")], check=True)
+        netlist = netlist_devices(tmp_path / "netlist" / f"{cell_name}.spice", cell_name)
+        assert set(netlist) >= set(cell["devices"]), cell_name
         for name, device in cell["devices"].items():
             line = netlist[name]
             assert float(line["w"].rstrip("u")) == pytest.approx(device["w"]), name

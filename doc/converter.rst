@@ -1,0 +1,79 @@
+CML-to-CMOS converter
+=====================
+
+The converter turns the small swing of a ring node into a CMOS edge for the mixer. Cells 1 and 3 of the ring will each drive two converters, one per polarity (``ip``, ``in``, ``qp``, ``qn``), and cells 2 and 4 will drive dummies, so every ring node sees the same load. Both are drawn and signed off as cells (``converter`` and ``converter_dummy``), and neither is placed on the ring yet.
+
+Circuit
+-------
+
+The input stage is an NMOS pair (M1 on ``inp``, M2 on ``inn``) over a tail M5 of half the core's bias diode, so it draws 10 uA from ``vbn`` (the ring core's ``vnb``). A PMOS diode M3 and its mirror M4 load the pair. The ring nodes sit near ``vdd`` and swing only 0.18 to 0.23 V, and the low level of a simple mirror output follows the common source, so we do not drive an inverter from it. Instead M6 (PMOS, gated by the mirror output) pulls the node ``c`` up, while M7 copies the diode current into an NMOS diode M8 whose mirror M9 pulls ``c`` down. The ratios are set so that ``c`` switches at the input crossing and draws no static current once settled. Two inverters (M10 and M11, then M12 and M13) drive the output, which is in phase with ``inp``.
+
+The dummy keeps M1 to M9, without the output inverters. Without the output stage its input took 3 fF more than the converter's (schematic, tt, 27 C), because the swing of ``c`` sets the Miller share of M1's gate. With it, the extracted dummy takes 9.0 and 8.5 fF against the converter's 8.6 and 8.6 fF, at about 21 uA instead of the 10 uA of the plan.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+   * - inp, inn
+     - input
+     - ring node pair
+   * - out
+     - output
+     - CMOS level, in phase with ``inp`` (not on the dummy)
+   * - vbn
+     - input
+     - NMOS bias, the ring core's ``vnb``
+
+``badringsizer/converter.py`` sizes it from the hand model. It predicts 8.6 fF of input capacitance a pin and 31.4 uA of supply current, which leaves out the switching current.
+
+Testbench ``converter``
+-----------------------
+
+``benches/converter.sp`` drives the extracted converter with a 528 MHz differential sine of 0.175 V single-ended peak-to-peak around ``vdd`` - 0.1 V, the weakest ring swing seen, biases ``vbn`` from a kit diode carrying 20 uA and loads ``out`` with 20 fF. Its rows are stretch rows. The run below is ``signoff run signoff/ring_vco.toml`` on this landing's configuration, 1.2 V.
+
+.. list-table:: Extracted converter, limits duty 45 to 55 %, swing at least 95 %, current at most 40 uA, delay at most 900 ps, input capacitance at most 10 fF
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - duty (%)
+     - delay (ps)
+     - current (uA)
+     - input cap (fF)
+   * - tt
+     - -40 / 27 / 85
+     - 50.3 / 48.7 / 48.3
+     - 997 / 983 / 974
+     - 39.1 / 40.5 / 41.9
+     - 8.6 / 8.6 / 8.5
+   * - ss
+     - -40 / 27 / 85
+     - 52.6 / 50.1 / 49.3
+     - 1158 / 1139 / 1124
+     - 36.6 / 37.9 / 39.2
+     - 8.5 / 8.4 / 8.4
+   * - ff
+     - -40 / 27 / 85
+     - 47.4 / 46.8 / 47.1
+     - 868 / 858 / 853
+     - 41.9 / 43.5 / 45.0
+     - 8.9 / 8.8 / 8.7
+   * - sf
+     - -40 / 27 / 85
+     - 57.0 / 54.6 / 53.8
+     - 1003 / 993 / 987
+     - 39.0 / 40.6 / 42.0
+     - 8.3 / 8.2 / 8.2
+   * - fs
+     - -40 / 27 / 85
+     - 45.0 / 44.3 / 44.0
+     - 961 / 950 / 946
+     - 39.0 / 40.6 / 42.0
+     - 9.1 / 8.9 / 8.8
+
+The output reaches both rails at every point. The duty cycle leaves 45 to 55 % at sf, -40 C and at fs, 27 and 85 C, and the current passes 40 uA at 9 of the 15 points, up to 45 uA at ff and 85 C. Extraction adds 3 to 6 fF on every inner node, which moved the delay from about 600 ps on the schematic to about 1 ns, so the delay row misses wherever the corner is not fast. The I/Q figure takes the mean of the rising and falling crossings, which cancels a duty error common to both converters of a pair to first order. Two ways to close the gap remain: weak inverters cross-coupling ``ip`` and ``in`` inside ``ring_vco``, or less wiring on the inner nodes. Mismatch was not simulated.

@@ -2,7 +2,7 @@
 
 badringsizer sizes the 528 MHz reference loop of a band-group-1 UWB local-oscillator chain and proves every sized block in the IHP SG13G2 kit at 1.2 V. The loop is an integer-N PLL around a four-stage differential ring VCO. The sizer is a Python package that writes device sizes to `design/NAME.json`, and the schematics and layouts are built from that file. Sign-off is judged by the `signoff` command, not by checks of our own.
 
-So far we have the delay cell and the ring core (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, the `core` and `crossing` testbenches on the extracted cells, and the sizer's own device data (gm/ID tables and Pelgrom coefficients). Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
+So far we have the delay cell, the ring core and the CML-to-CMOS converter with its dummy (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, the `core`, `crossing`, `pnoise` and `converter` testbenches on the extracted cells, and the sizer's own device data (gm/ID tables and Pelgrom coefficients). Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
 
 ## Tools
 
