@@ -223,6 +223,6 @@ def main(argv=None):
     print(f"worst margin {worst:+.1%}")
     if args.compare:
         for corner, temp, vctrl, predicted, simulated in compare(design, limits):
-            print(f"converter at {corner} {temp} C, {vctrl} V: {predicted * 1e6:.2f} uA by hand model, "
+            print(f"converter at {corner} {temp} C, {vctrl} V: {predicted * 1e6:.2f} uA from the hand model, "
                   f"{simulated * 1e6:.2f} uA in ngspice ({predicted / simulated - 1:+.0%})")
     return 0 if worst >= 0 else 1
