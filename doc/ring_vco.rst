@@ -195,7 +195,7 @@ Testbench ``pnoise``
      - 2265
      - 4.50
 
-The margin is 1 to 3 dB and the figure is a score, not a gate: trnoise does not repeat under ``signoff``, and two runs at tt moved by 0.25 dB, close to the 0.36 dB expected from about 290 periods. A later whole run of ``.ci/run`` gave -93.6 to -90.8 dBc/Hz, with ff at -90.8. Flicker noise and the tail's noise are left out. The cell's flicker corner is near 10 MHz, so the real L(1 MHz) is likely worse. A hand estimate, 4kT gamma gm of the pair (gamma = 2/3) and of the triode loads, gives 3.8 pA/rtHz a cell, 1.9 dB under the 4.67 pA/rtHz that ``.noise`` reads at tt. The loads give 55 % of the noise, twice the hand value, and the pair's induced gate noise adds 12 %.
+The margin is 1 to 3 dB and the figure is a score, not a gate: trnoise does not repeat under ``signoff``, and two runs at tt moved by 0.25 dB, close to the 0.36 dB expected from about 290 periods. Two later whole runs of ``.ci/run`` gave -93.6 to -90.8 and -92.6 to -90.1 dBc/Hz, with ff the worst each time, so at ff the row can miss on a later draw. Flicker noise and the tail's noise are left out. The cell's flicker corner is near 10 MHz, so the real L(1 MHz) is likely worse. A hand estimate, 4kT gamma gm of the pair (gamma = 2/3) and of the triode loads, gives 3.8 pA/rtHz a cell, 1.9 dB under the 4.67 pA/rtHz that ``.noise`` reads at tt. The loads give 55 % of the noise, twice the hand value, and the pair's induced gate noise adds 12 %.
 
 Simulation rate
 ---------------
