@@ -1,8 +1,6 @@
 import sys
 
 from engine import Block, new_layout, sizes, write
-from engine.devices import Transistor
-from engine.kit import LIBRARY, device_extent
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn"]
 
@@ -24,31 +22,12 @@ NETS = {
 }
 
 
-class Narrow(Transistor):
-    """A device under 0.3 um, which the PCell draws as a dogbone whose poly ends short of the engine's gate stubs."""
-
-    def draw(self, canvas, x, y):
-        pins = super().draw(canvas, x, y)
-        device = canvas.layout.create_cell(self.kind, LIBRARY, self.parameters)
-        active = device_extent(canvas.layout, device, ["Activ"])
-        poly = device_extent(canvas.layout, device, ["GatPoly"])
-        if self.gate_side == "up":
-            canvas.box("GatPoly", x + poly.left, y + poly.top - 50, x + poly.right, y + active.top + 180)
-        else:
-            canvas.box("GatPoly", x + poly.left, y + active.bottom - 180, x + poly.right, y + poly.bottom + 50)
-        return pins
-
-
 def build(layout, name="converter"):
     size = sizes("converter")
     block = Block(layout, name)
 
     def mos(device, gate):
-        part = block.transistor(device, size, NETS[device], gate=gate)
-        d = size[device]
-        if d["w"] / d["ng"] < 0.3:
-            return Narrow(device, d["model"], d["w"], d["l"], d["ng"], NETS[device], gate)
-        return part
+        return block.transistor(device, size, NETS[device], gate=gate)
 
     # NMOS
     # The inverters face their inputs to the middle channel, which keeps c there alone; e takes the riser.

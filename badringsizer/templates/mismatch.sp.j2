@@ -1,8 +1,6 @@
 * mismatch samples of {{ model }}, {{ count }} devices of {{ width }} um x {{ length }} um
 .lib cornerMOSlv.lib mos_{{ corner }}_mismatch
 .temp {{ temp }}
-* The seed is set here because rndseed in .spiceinit does not fix the agauss draws of ngspice 45.
-.options seed={{ seed }}
 {%- set sign = polarity %}
 
 Vd dd 0 {{ sign * vds_saturation }}

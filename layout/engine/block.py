@@ -4,8 +4,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .channels import REACH, Channel
-from .devices import GAP, Capacitor, Resistor, Tap, Transistor, stack_gap
+from .devices import GAP, Capacitor, Narrow, Resistor, Tap, Transistor, stack_gap
 from .kit import SPACE, VIA, WIRE, Canvas, db, nm, snap
+
+NARROW_FINGER = 0.3   # um; the PCell draws narrower fingers as dogbones
 
 DESIGN = Path(os.environ.get("RING_VCO_DESIGN", Path(__file__).resolve().parents[2] / "design" / "ring_vco.json"))
 ROW_GAP = 620  # NWell and implant clearance between rows
@@ -119,7 +121,8 @@ class Block:
         body = "vdd" if "pmos" in size["model"] else "vss"
         if nets[3] != body:
             raise ValueError(f"{name}: the body must be {body}, which its well or the substrate ties")
-        return Transistor(name, size["model"], size["w"], size["l"], size["ng"], nets, gate)
+        kind = Narrow if size["w"] / size["ng"] < NARROW_FINGER else Transistor
+        return kind(name, size["model"], size["w"], size["l"], size["ng"], nets, gate)
 
     def resistor(self, name, sizes, nets, **options):
         size = sizes[name]

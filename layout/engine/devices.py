@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from .kit import (CONTACT, ENDCAP, MIM_METAL5, SPACE, TOP_VIA, TOP_VIA_TOPMETAL, TOPMETAL_SPACE, TOPMETAL_WIDTH, VIA,
-                  VIA_SPACE, Canvas, db, device_extent, snap)
+from .kit import (CONTACT, ENDCAP, LIBRARY, MIM_METAL5, SPACE, TOP_VIA, TOP_VIA_TOPMETAL, TOPMETAL_SPACE,
+                  TOPMETAL_WIDTH, VIA, VIA_SPACE, Canvas, db, device_extent, snap)
 
 ISLAND = 720  # Metal5 under the TopVia1, 0.15 um around it and room for four Via4
 
@@ -109,6 +109,22 @@ class Transistor(Part):
             canvas.via("Via1", centre, centre_y)
             start = centre_y - sign * (VIA // 2 + ENDCAP)
             pins.append(Pin(self.gate_net, centre - 100, centre + 100, start, self.gate_side))
+        return pins
+
+
+
+class Narrow(Transistor):
+    """A device with fingers under 0.3 um, which the PCell draws as a dogbone whose poly ends short of the gate stubs."""
+
+    def draw(self, canvas, x, y):
+        pins = super().draw(canvas, x, y)
+        device = canvas.layout.create_cell(self.kind, LIBRARY, self.parameters)
+        active = device_extent(canvas.layout, device, ["Activ"])
+        poly = device_extent(canvas.layout, device, ["GatPoly"])
+        if self.gate_side == "up":
+            canvas.box("GatPoly", x + poly.left, y + poly.top - 50, x + poly.right, y + active.top + 180)
+        else:
+            canvas.box("GatPoly", x + poly.left, y + active.bottom - 180, x + poly.right, y + poly.bottom + 50)
         return pins
 
 
