@@ -12,7 +12,25 @@ PASSED_ON = {
     "pushing": ("pushing", "main"),
     "proof": ("proof", "main"),
     "vi": ("vi", "main"),
+    "loops": ("replica", "main"),
+    "ramp": ("ramp", "main"),
 }
+
+# every error a command knows how to explain in one line
+KNOWN_ERRORS = ("antenna.AntennaError", "budget.BudgetError", "corebench.CoreBenchError", "delay_cell.SizingError",
+                "gmid.GmidError", "handmodel.HandModelError", "headroom.HeadroomError", "kit.KitError",
+                "mismatch.MismatchError", "ngspice.SimulationError", "pnoise.PnoiseError", "proof.ProofError",
+                "pushing.PushingError", "rate.RateError", "replica.ReplicaError", "vi.ViError", "views.ViewError",
+                "ramp.RampError")
+
+
+def known_errors():
+    import importlib
+    classes = []
+    for name in KNOWN_ERRORS:
+        module, error = name.split(".")
+        classes.append(getattr(importlib.import_module(f"badringsizer.{module}"), error))
+    return tuple(classes)
 
 
 def main(argv=None):
@@ -56,5 +74,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except delay_cell.SizingError as error:
+    except known_errors() as error:
         sys.exit(f"error: {error}")

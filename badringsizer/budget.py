@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 BUDGET_NS = {
-    "core": 90,
+    "core": 92,
     "crossing": 0,
     "pnoise": 600,
     "converter": 16,

@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import handmodel as hm
+from . import replica
 
 MIM_AREA_CAP = 1.5e-15       # F/um2, cap_typ
 MIM_PERIMETER_CAP = 40e-18   # F/um
@@ -53,8 +54,7 @@ class Targets:
     tail_vds_excess: float = 0.08
     delay_constant: float = DELAY_CONSTANT
     converter_cap: float = 0.0
-    ota_gm_bias: float = 10e-6
-    replica_loop_bandwidth: float = 60e6
+    compensation_side: float = 34.0
     headroom_corner: tuple = ("ss", -40)
 
 
@@ -198,24 +198,17 @@ def size(targets=None):
     side = snap(mim_side(node - devices_cap), 0.1)
     mim = mim_capacitance(side, side)
 
-    # TAIL MIRROR INPUT
-    # The resistor lifts the cascode gates above the tail gates by the cascode's larger Vgs
-    # (L = 0.13 um has the higher threshold) plus the tail's Vdsat and some excess for body effect.
+    # CASCODE BIAS
+    # The rppd lifts vcn above the tail gate by the cascode's larger Vgs (L = 0.13 um has the higher threshold)
+    # plus the tail's Vdsat and some excess for body effect.
     itail = t.tail_current / t.mirror_ratio
     vgs_cascode = hm.gate_source_voltage(t.tail_current, cascode_width, cascode_length, "nmos", "tt", 27)
     vgs_tail = hm.gate_source_voltage(t.tail_current, tail_width, tail_length, "nmos", "tt", 27)
     vdsat_tail = hm.saturation_voltage(t.tail_current, tail_width, tail_length, "nmos", "tt", 27)
     mirror_drop = vgs_cascode - vgs_tail + vdsat_tail + t.tail_vds_excess
-    mirror_resistor = rppd_length(mirror_drop / itail)
 
     # SWING REFERENCE
     swing_segment = rppd_length(t.swing / t.bias_current / 4)
-
-    # REPLICA LOOP
-    ota_gm = hm.transconductance(t.ota_gm_bias, 2.0, 0.5, "nmos", "tt", 27)
-    replica_gain = 2.0
-    compensation = ota_gm * replica_gain / (2 * math.pi * t.replica_loop_bandwidth)
-    compensation_side = snap(mim_side(compensation), 0.5)
 
     half = lambda d: {**d, "w": round(d["w"] / 2, 4), "ng": max(1, d["ng"] // 2)}
     pair = mos("sg13_lv_nmos", input_width, input_length, 4)
@@ -229,37 +222,21 @@ def size(targets=None):
                     "C1": cap, "C2": dict(cap)},
     }
 
-    pmos, nmos = "sg13_lv_pmos", "sg13_lv_nmos"
-    quarter = lambda d: {**d, "w": round(d["w"] / t.mirror_ratio, 4), "ng": max(1, d["ng"] // t.mirror_ratio)}
-    segment = {"model": "rppd", "w": RPPD_WIDTH, "l": snap(swing_segment, 0.1), "b": 0}
+    # TWO-LOOP REPLICA BIAS
+    replica_half = {"MR1": half(pair), "MR3": half(load), "MR5": half(cascode), "MR6": half(tail)}
+    core_devices = replica.size(delay_cell["devices"], replica_half, snap(swing_segment, 0.1), mirror_drop, itail,
+                                t.compensation_side)
     core = {
         "ports": ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"],
-        "devices": {
-            "MR1": half(pair), "MR3": half(load), "MR5": half(cascode), "MR6": half(tail),
-            "RB": {"model": "rppd", "w": RPPD_WIDTH, "l": snap(mirror_resistor, 0.1), "b": 0},
-            "MTC": quarter(cascode), "MTI": quarter(tail),
-            "MPB1": mos(pmos, 4.0, 0.5), "MPB2": mos(pmos, 4.0, 0.13),
-            "MPN1": mos(pmos, 4.0, 0.5), "MPN2": mos(pmos, 4.0, 0.13),
-            "MNBC": mos(nmos, 4.0, 0.13), "MNB": mos(nmos, 4.0, 0.5),
-            "MPC1": mos(pmos, 1.0, 0.5), "MPC2": mos(pmos, 1.0, 0.13), "MNCB": mos(nmos, 0.5, 5.0),
-            "MPV": mos(pmos, 0.4, 1.5), "MNV": mos(nmos, 1.0, 0.5),
-            "RS1": dict(segment), "RS2": dict(segment), "RS3": dict(segment), "RS4": dict(segment),
-            "MNSC": mos(nmos, 4.0, 0.13), "MNS": mos(nmos, 4.0, 0.5),
-            "MNOA": mos(nmos, 2.0, 0.5), "MNOB": mos(nmos, 2.0, 0.5), "MNOT": mos(nmos, 4.0, 0.5),
-            "MPFA": mos(pmos, 4.0, 0.5), "MPFB": mos(pmos, 4.0, 0.5),
-            "MPCA": mos(pmos, 4.0, 0.13), "MPCB": mos(pmos, 4.0, 0.13),
-            "MNKA": mos(nmos, 2.0, 0.13), "MNKB": mos(nmos, 2.0, 0.13),
-            "MNMA": mos(nmos, 2.0, 0.5), "MNMB": mos(nmos, 2.0, 0.5),
-            "CC": {"model": "cap_cmim", "w": compensation_side, "l": compensation_side},
-        },
+        "devices": core_devices,
     }
 
     check_fingers({"delay_cell": delay_cell, "ring_core": core})
 
     node_built = mim + devices_cap
     prediction_delay = delay_from_node(node_built, t.tail_current, t.swing, t.delay_constant)
-    supply = (t.stages * t.tail_current * 1.0 + t.tail_current / 2 + itail
-              + 5 * t.bias_current + 2 * t.bias_current + t.bias_current / 4)
+    supply = replica.supply_current(core_devices, t.tail_current, t.stages, itail)
+    segment = core_devices["RS1"]
     return {
         "generator": "python -m badringsizer size",
         "kit": "ihp-sg13g2",
@@ -272,11 +249,10 @@ def size(targets=None):
             "frequency_mhz": round(frequency_from_delay(prediction_delay, t.stages) / 1e6, 1),
             "itail_ua": round(itail * 1e6, 2),
             "supply_current_ma": round(supply * 1e3, 3),
-            "ota_gm_us": round(ota_gm * 1e6, 2),
-            "compensation_ff": round(mim_capacitance(compensation_side, compensation_side) * 1e15, 1),
+            "compensation_ff": round(mim_capacitance(t.compensation_side, t.compensation_side) * 1e15, 1),
             "swing_resistance_kohm": round(4 * rppd_resistance(segment["l"]) / 1e3, 3),
-            "mirror_resistance_kohm": round(rppd_resistance(core["devices"]["RB"]["l"]) / 1e3, 3),
-            "mirror_drop_v": round(mirror_drop, 4),
+            "cascode_bias_resistance_kohm": round(2 * rppd_resistance(core_devices["RB1"]["l"]) / 1e3, 3),
+            "cascode_bias_drop_v": round(mirror_drop, 4),
         },
         "headroom": headroom,
         "cells": {"delay_cell": delay_cell, "ring_core": core},

@@ -38,7 +38,7 @@ def measure(netlist, design_path="design/ring_vco.json", corner="ss", temp=-40, 
             limits_path="signoff/ring_vco.limits.toml", root=None):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise HeadroomError(f"{netlist} is missing; run make netlists")
+        raise HeadroomError(kit.missing(netlist))
     design = delay_cell.load(design_path)
     entry = corner_entry(kit.read_limits(limits_path), corner)
     paths = device_paths(design)

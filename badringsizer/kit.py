@@ -13,8 +13,28 @@ MODEL_SECTIONS = {
 }
 
 
+# the command that makes each generated file, by where it lies
+MAKERS = (
+    ("build/signoff/", "make signoff"),
+    ("build/netlist/", "make netlists"),
+    ("build/gds/", "make layouts"),
+    ("build/gmid", "python -m badringsizer tables"),
+    ("build/mismatch", "python -m badringsizer pelgrom"),
+    ("design/", "python -m badringsizer size"),
+)
+
+
 class KitError(ValueError):
     pass
+
+
+def missing(path):
+    """One line naming a missing file and the command that makes it."""
+    text = str(path)
+    for place, command in MAKERS:
+        if place in text:
+            return f"{path} is missing; run '{command}' to make it"
+    return f"{path} is missing"
 
 
 def kit_path(kit=KIT):
@@ -25,7 +45,7 @@ def kit_path(kit=KIT):
 def read_limits(path):
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"{path} is missing")
+        raise KitError(missing(path))
     try:
         limits = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

@@ -19,7 +19,7 @@ def section_value(library, section, name):
     """A numeric .param of one section of a kit corner library, e.g. rsh_rppd of res_wcs."""
     path = kit.kit_path() / "libs.tech" / "ngspice" / "models" / library
     if not path.is_file():
-        raise ProofError(f"{path} is missing")
+        raise ProofError(kit.missing(path))
     text = path.read_text()
     block = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
     if block is None:
@@ -85,7 +85,7 @@ def simulate(netlist, entries, itail, root=None, workers=5):
 def prove(netlist, design_path="design/ring_vco.json", limits_path="signoff/ring_vco.limits.toml", root=None):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise ProofError(f"{netlist} is missing")
+        raise ProofError(kit.missing(netlist))
     design = delay_cell.load(design_path)
     entries = kit.read_limits(limits_path)["corner"]
     itail = design["targets"]["tail_current"] / design["targets"]["mirror_ratio"]

@@ -24,7 +24,7 @@ def measure(netlist, corner="tt", temp=27, itail=37.5e-6, limits_path="signoff/r
             root=None, workers=3):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise PushingError(f"{netlist} is missing; run make netlists")
+        raise PushingError(kit.missing(netlist))
     entry = next((c for c in kit.read_limits(limits_path)["corner"] if c["name"] == corner), None)
     if entry is None:
         raise PushingError(f"no corner {corner!r} in the specification")

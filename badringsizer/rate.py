@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .kit import kit_path
+from .kit import kit_path, missing
 
 DECK = """* rate: ring core at tt, 27 C, one thread
 .lib cornerMOSlv.lib mos_tt
@@ -38,7 +38,7 @@ class RateError(RuntimeError):
 def measure(netlist, stop_ns=20, itail=37.5e-6):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise RateError(f"{netlist} is missing")
+        raise RateError(missing(netlist))
     if shutil.which("ngspice") is None:
         raise RateError("ngspice not found")
     kit = kit_path() / "libs.tech/ngspice/.spiceinit"

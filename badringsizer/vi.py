@@ -36,7 +36,7 @@ def core_runs(netlist, limits_path="signoff/ring_vco.limits.toml", root=None, wo
     """Frequency of the core at two itail values at each of the 15 points, fitted as f = a itail^b."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
-        raise ViError(f"{netlist} is missing")
+        raise ViError(kit.missing(netlist))
     limits = kit.read_limits(limits_path)
     jobs, keys = [], []
     for corner, vdd, temp in kit.points(limits, "tuning_low"):

@@ -4,9 +4,10 @@ Vbias sup 0 {vdd}
 Vin in 0 {vdd - 0.2175}
 Vbp vbp 0 0.25
 
-* tail bias: the ring core's mirror input at four times its size, so the cell's tail runs at 150 uA
+* tail bias: the ring core's cascode-bias branch at four times its size, so the cell's tail runs at 150 uA
 Iref sup vcn 150u
-XRB vcn vtn 0 rppd w=2u l=13.5u m=1 b=0
+XRB1 vcn rb 0 rppd w=2u l=6.6u m=1 b=0
+XRB2 rb vtn 0 rppd w=2u l=6.6u m=1 b=0
 XMTC vtn vcn tx 0 sg13_lv_nmos w=5.45u l=0.2u ng=1 m=8
 XMTI tx vtn 0 0 sg13_lv_nmos w=6.35u l=0.3u ng=1 m=8
 

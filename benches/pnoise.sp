@@ -18,7 +18,8 @@ In4 o4p o4n trnoise({noise_set} 20p 0 0)
 
 * one cell at the ring's operating point, outputs shorted to the mean ring voltage
 Icopy vdd vcn {itail_set}
-XRB vcn vtn 0 rppd w=0.5u l=13.5u m=1 b=0
+XRB1 vcn rb 0 rppd w=0.5u l=6.6u m=1 b=0
+XRB2 rb vtn 0 rppd w=0.5u l=6.6u m=1 b=0
 XMTC vtn vcn tx 0 sg13_lv_nmos w=10.9u l=0.2u ng=2 m=1
 XMTI tx vtn 0 0 sg13_lv_nmos w=12.7u l=0.3u ng=2 m=1
 Vcm cm 0 dc {vcm_set} ac 1

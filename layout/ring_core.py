@@ -4,55 +4,124 @@ import delay_cell
 from engine import Block, db, draw_gutter, gutter, new_layout, place, sizes, write
 
 PORTS = ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"]
-PROBES = ["vbp", "vtn", "rep", "vsref"]
-SHARED = ["vdd", "vss", "vbp", "itail", "vtn"]
+PROBES = ["vbp", "vtn", "vcn", "rep", "lrep", "vsref", "va"]
+SHARED = ["vdd", "vss", "vbp", "vcn", "vtn"]
 
 # CONNECTIVITY (drain gate source body; p m body; top plate, bottom plate)
 NETS = {
-    "MR1": ("rep", "vdd", "rcs", "vss"),
-    "MR3": ("rep", "vbp", "vdd", "vdd"),
-    "MR5": ("rcs", "itail", "rtn", "vss"),
-    "MR6": ("rtn", "vtn", "vss", "vss"),
-    "RB": ("itail", "vtn", "vss"),
-    "MTC": ("vtn", "itail", "tx", "vss"),
-    "MTI": ("tx", "vtn", "vss", "vss"),
     "MPB1": ("pb1", "ibias", "vdd", "vdd"),
     "MPB2": ("ibias", "vcp", "pb1", "vdd"),
     "MPN1": ("pn1", "ibias", "vdd", "vdd"),
     "MPN2": ("vnb", "vcp", "pn1", "vdd"),
-    "MNBC": ("vnb", "vcb", "nb1", "vss"),
-    "MNB": ("nb1", "vnb", "vss", "vss"),
     "MPC1": ("pc1", "ibias", "vdd", "vdd"),
     "MPC2": ("vcb", "vcp", "pc1", "vdd"),
     "MNCB": ("vcb", "vcb", "vss", "vss"),
     "MPV": ("vcp", "vcp", "vdd", "vdd"),
     "MNV": ("vcp", "vnb", "vss", "vss"),
+    "MSU3": ("su", "vss", "vdd", "vdd"),
+    "MSU2": ("su", "vnb", "vss", "vss"),
+    "MSU1": ("vcp", "su", "vss", "vss"),
+    "MPBN": ("gnb", "ibias", "vdd", "vdd"),
+    "MBN": ("gnb", "nb1", "vss", "vss"),
+    "MNBC": ("vnb", "gnb", "nb1", "vss"),
+    "MNB": ("nb1", "vnb", "vss", "vss"),
     "RS1": ("vdd", "rs1", "vss"),
     "RS2": ("rs1", "rs2", "vss"),
     "RS3": ("rs2", "rs3", "vss"),
     "RS4": ("rs3", "vsref", "vss"),
-    "MNSC": ("vsref", "vcb", "sx", "vss"),
+    "MPBW": ("gsw", "ibias", "vdd", "vdd"),
+    "MBW": ("gsw", "sx", "vss", "vss"),
+    "MNSC": ("vsref", "gsw", "sx", "vss"),
     "MNS": ("sx", "vnb", "vss", "vss"),
-    "MNOA": ("fa", "rep", "ocs", "vss"),
-    "MNOB": ("fb", "vsref", "ocs", "vss"),
-    "MNOT": ("ocs", "vnb", "vss", "vss"),
+    "MPBL": ("gbl", "ibias", "vdd", "vdd"),
+    "MBL": ("gbl", "li1", "vss", "vss"),
+    "MLC": ("itail", "gbl", "li1", "vss"),
+    "MLI": ("li1", "itail", "vss", "vss"),
+    "MLR": ("lrep", "vbp", "vdd", "vdd"),
+    "MPBS": ("gbs", "ibias", "vdd", "vdd"),
+    "MBS": ("gbs", "ls1", "vss", "vss"),
+    "MSC": ("lrep", "gbs", "ls1", "vss"),
+    "MSI": ("ls1", "itail", "vss", "vss"),
+    "MPX1": ("px1", "px", "vdd", "vdd"),
+    "MPX2": ("px", "vcp", "px1", "vdd"),
+    "MPY1": ("py1", "px", "vdd", "vdd"),
+    "MPY2": ("vcn", "vcp", "py1", "vdd"),
+    "MXC": ("px", "vcb", "lx1", "vss"),
+    "MXI": ("lx1", "itail", "vss", "vss"),
+    "RB1": ("vcn", "rb1", "vss"),
+    "RB2": ("rb1", "vtr", "vss"),
+    "MTC": ("vtr", "vcn", "tx", "vss"),
+    "MTI": ("tx", "vtr", "vss", "vss"),
     "MPFA": ("fa", "ibias", "vdd", "vdd"),
     "MPFB": ("fb", "ibias", "vdd", "vdd"),
     "MPCA": ("ma", "vcp", "fa", "vdd"),
-    "MPCB": ("vbp", "vcp", "fb", "vdd"),
+    "MPCB": ("va", "vcp", "fb", "vdd"),
+    "MNOA": ("fa", "vsref", "ocs", "vss"),
+    "MNOB": ("fb", "lrep", "ocs", "vss"),
+    "MNOT": ("ocs", "vnb", "vss", "vss"),
     "MNKA": ("ma", "vcb", "ka", "vss"),
-    "MNKB": ("vbp", "vcb", "kb", "vss"),
+    "MNKB": ("va", "vcb", "kb", "vss"),
     "MNMA": ("ka", "ma", "vss", "vss"),
     "MNMB": ("kb", "ma", "vss", "vss"),
+    "CA": ("va", "vss"),
+    "MPD": ("vbp", "vbp", "vdd", "vdd"),
+    "MNPD": ("vbp", "va", "vss", "vss"),
+    "MUA": ("xa", "ibias", "vdd", "vdd"),
+    "MDA": ("xa", "va", "vss", "vss"),
+    "MAA": ("vdd", "xa", "va", "vss"),
+    "MUB": ("xb", "ibias", "vdd", "vdd"),
+    "MDB": ("xb", "vtn", "vss", "vss"),
+    "MAB": ("vdd", "xb", "vtn", "vss"),
+    "MR3": ("rep", "vbp", "vdd", "vdd"),
+    "MR1": ("rep", "vdd", "rcs", "vss"),
+    "MR5": ("rcs", "vcn", "rtn", "vss"),
+    "MR6": ("rtn", "vtn", "vss", "vss"),
+    "MPFC": ("fc", "ibias", "vdd", "vdd"),
+    "MPFD": ("fd", "ibias", "vdd", "vdd"),
+    "MPCC": ("mc", "vcp", "fc", "vdd"),
+    "MPCD": ("vtn", "vcp", "fd", "vdd"),
+    "MNOC": ("fc", "rep", "ocs2", "vss"),
+    "MNOD": ("fd", "vsref", "ocs2", "vss"),
+    "MNOU": ("ocs2", "vnb", "vss", "vss"),
+    "MNKC": ("mc", "vcb", "kc", "vss"),
+    "MNKD": ("vtn", "vcb", "kd", "vss"),
+    "MNMC": ("kc", "mc", "vss", "vss"),
+    "MNMD": ("kd", "mc", "vss", "vss"),
+    "CT": ("vtn", "vss"),
     "CC": ("vbp", "vdd"),
+    "CB": ("vcn", "vss"),
+}
+
+# FLOORPLAN (rows from the bottom, each with its gate side; "tap" is a tie, "|" a wider gap between groups)
+FLOORPLAN = [
+    ("flat", ["RB1", "RB2", "RS1", "RS2", "RS3", "RS4"]),
+    ("down", ["tap", "MR5", "MR6", "tap", "MSI", "MLI", "MXI", "tap", "MTI", "MNS", "MNB", "tap", "|", "MNV", "MDB",
+              "MNMD", "MNMC", "MNOU", "tap", "|", "MNOT", "MNMA", "MNMB", "MDA", "tap"]),
+    ("down", ["tap", "MR1", "MSC", "MBS", "MBL", "MLC", "MXC", "tap", "MTC", "MNSC", "MBW", "MBN", "MNBC", "tap",
+              "MNCB", "MSU2", "MSU1", "MAB", "MNKD", "MNKC", "MNOD", "MNOC", "tap", "MNOA", "MNOB", "MNKA", "MNKB",
+              "MAA", "MNPD", "tap"]),
+    ("up", ["tap", "MR3", "MLR", "MPBS", "MPBL", "tap", "MPD", "MPX2", "MPY2", "MPBW", "MPBN", "MPN2", "tap", "MPC2",
+            "MPB2", "MSU3", "tap", "MPCD", "MPCC", "MPCA", "MPCB", "tap"]),
+    ("up", ["MPX1", "MPY1", "tap", "MPN1", "MPC1", "MPB1", "MPV", "tap", "MUB", "MPFD", "MPFC", "MPFA", "MPFB", "MUA",
+            "tap"]),
+]
+GROUP_GAP = 1000
+# Devices centred over the one below, so that the drain or source they share meets it in the channel between.
+OVER = {
+    "MR1": "MR5", "MSC": "MSI", "MLC": "MLI", "MXC": "MXI", "MTC": "MTI", "MNSC": "MNS", "MNBC": "MNB", "MAB": "MDB",
+    "MNKD": "MNMD", "MNKC": "MNMC", "MNKA": "MNMA", "MNKB": "MNMB",
+    "MR3": "MR1", "MPBS": "MBS", "MPBL": "MBL", "MPX2": "MXC", "MPBW": "MBW", "MPBN": "MBN", "MPN2": "MNBC",
+    "MPC2": "MNCB", "MPCD": "MNKD", "MPCC": "MNKC", "MPCA": "MNKA", "MPCB": "MNKB",
+    "MPX1": "MPX2", "MPY1": "MPY2", "MPN1": "MPN2", "MPC1": "MPC2", "MPB1": "MPB2", "MUB": "MAB", "MPFD": "MPCD",
+    "MPFC": "MPCC", "MPFA": "MPCA", "MPFB": "MPCB", "MUA": "MAA",
 }
 
 # RING (delay_cell port -> ring net; the others keep their names)
 RING = {
-    "X1": {"inp": "o4n", "inn": "o4p", "outp": "o1p", "outn": "o1n", "vcn": "itail"},
-    "X2": {"inp": "o1p", "inn": "o1n", "outp": "o2p", "outn": "o2n", "vcn": "itail"},
-    "X3": {"inp": "o2p", "inn": "o2n", "outp": "o3p", "outn": "o3n", "vcn": "itail"},
-    "X4": {"inp": "o3p", "inn": "o3n", "outp": "o4p", "outn": "o4n", "vcn": "itail"},
+    "X1": {"inp": "o4n", "inn": "o4p", "outp": "o1p", "outn": "o1n"},
+    "X2": {"inp": "o1p", "inn": "o1n", "outp": "o2p", "outn": "o2n"},
+    "X3": {"inp": "o2p", "inn": "o2n", "outp": "o3p", "outn": "o3n"},
+    "X4": {"inp": "o3p", "inn": "o3n", "outp": "o4p", "outn": "o4n"},
 }
 # Two by two: X1 X2 over X4 X3, each the half turn of its diagonal partner, so the closing wire from X4 to X1
 # is the image of the one from X2 to X3.
@@ -64,64 +133,43 @@ def bias(layout, cell):
     block = Block(layout, "ring_core", cell)
     block.widths.update({"vdd": 800, "vss": 800})
 
-    def mos(name, gate):
-        return block.transistor(name, size, NETS[name], gate=gate)
+    # DEVICES
+    taps = 0
+    for side, names in FLOORPLAN:
+        row = block.row()
+        gap = None
+        for name in names:
+            if name == "|":
+                gap = GROUP_GAP
+                continue
+            if name == "tap":
+                taps += 1
+                part = block.tap(f"T{taps}", "ntap" if side == "up" else "ptap", side)
+            elif side == "flat":
+                part = block.resistor(name, size, NETS[name], flat=True, sides=("up", "up"))
+            else:
+                part = block.transistor(name, size, NETS[name], gate=side)
+            if name in OVER:
+                row.add(part, align=block.parts[OVER[name]])
+            else:
+                row.add(part, gap=gap)
+            gap = None
 
-    def resistor(name, sides):
-        return block.resistor(name, size, NETS[name], flat=True, sides=sides)
-
-    # SWING REFERENCE
-    lower = block.row(gap=450)
-    first = lower.add(resistor("RS1", ("up", "up")))
-    second = lower.add(resistor("RS2", ("up", "up")))
-    upper = block.row(gap=450)
-    upper.add(resistor("RS4", ("down", "down")), align=first)
-    upper.add(resistor("RS3", ("down", "down")), align=second)
-
-    # TAIL MIRROR INPUT AND DIODES
-    diodes = block.row()
-    diodes.add(resistor("RB", ("up", "up")))
-    diodes.add(mos("MNCB", "up"))
-    diodes.add(block.tap("T1", "ptap", "up"))
-    diodes.add(mos("MNV", "up"))
-
-    # NMOS SOURCES
-    sources = block.row()
-    for name in ("MR6", "MTI", "MNB", "MNS"):
-        sources.add(mos(name, "down"))
-    sources.add(block.tap("T2", "ptap", "down"))
-    for name in ("MNOT", "MNMA", "MNMB"):
-        sources.add(mos(name, "down"))
-
-    # NMOS CASCODES
-    cascodes = block.row()
-    for name in ("MR5", "MTC", "MNBC", "MNSC", "MNOA", "MNOB", "MNKA", "MNKB"):
-        cascodes.add(mos(name, "down"))
-    cascodes.add(block.tap("T3", "ptap", "down"))
-    cascodes.add(mos("MR1", "up"))
-
-    # PMOS CASCODES
-    folded = block.row()
-    for name in ("MPB2", "MPN2", "MPC2", "MPCA", "MPCB"):
-        folded.add(mos(name, "up"))
-    folded.add(block.tap("T4", "ntap", "up"))
-
-    # PMOS SOURCES
-    mirrors = block.row()
-    for name in ("MR3", "MPB1", "MPN1", "MPC1", "MPV"):
-        mirrors.add(mos(name, "up"))
-    mirrors.add(block.tap("T5", "ntap", "up"))
-    for name in ("MPFA", "MPFB"):
-        mirrors.add(mos(name, "up"))
-
-    # COMPENSATION
+    # CAPACITORS
+    # CT and CA turn their tabs into the gap between them at different heights, and CC its tab into the gap after
+    # CB; 3.5 um keeps a tab's TopMetal1 1.64 um from the plate it faces.
     left, _ = block.span()
-    block.capacitor("CC", size, NETS["CC"], left + 1.0, 1.0, tab="left", along=0.5)
+    tab_gap = 3.5
+    lower = block.capacitor("CT", size, NETS["CT"], left, 1.0, tab="right", along=0.2)
+    block.capacitor("CA", size, NETS["CA"], left + size["CT"]["w"] + tab_gap, 1.0, tab="left", along=0.8)
+    block.capacitor("CB", size, NETS["CB"], left + 1.7, above=lower, tab="left", along=0.5)
+    block.capacitor("CC", size, NETS["CC"], left + 1.7 + size["CB"]["w"] + tab_gap, above=lower, tab="left",
+                    along=0.5)
 
     block.external = set(SHARED)
     for net in SHARED:
         block.export(net, "left")
-    return block, block.finish(ports=["ibias"], labels=["rep", "vsref"])
+    return block, block.finish(ports=["ibias", "itail"], labels=["rep", "lrep", "vsref", "va"])
 
 
 def build(layout):

@@ -49,7 +49,7 @@ def test_empty_bench_folder_fails(tmp_path):
         budget.check(tmp_path)
 
 
-def test_crossing_bench_mirror_is_four_times_the_core_input():
+def test_crossing_bench_bias_is_four_times_the_cascode_bias_branch():
     import json
     import re
 
@@ -65,6 +65,7 @@ def test_crossing_bench_mirror_is_four_times_the_core_input():
         width, length = total_width(name)
         assert width == pytest.approx(4 * devices[name]["w"])
         assert length == pytest.approx(devices[name]["l"])
-    width, length = total_width("RB")
-    assert width == pytest.approx(4 * devices["RB"]["w"])
-    assert length == pytest.approx(devices["RB"]["l"])
+    for name in ("RB1", "RB2"):
+        width, length = total_width(name)
+        assert width == pytest.approx(4 * devices[name]["w"])
+        assert length == pytest.approx(devices[name]["l"])

@@ -127,10 +127,10 @@ def test_deck_sizes_noise_for_its_own_step():
     assert len(re.findall(r"(?m)^In\d ", deck)) == 4
 
 
-def test_deck_mirror_copies_the_core_input():
+def test_deck_bias_copies_the_cascode_bias_branch():
     devices = json.load(open("design/ring_vco.json"))["cells"]["ring_core"]["devices"]
     deck = open("benches/pnoise.sp").read()
-    for name in ("MTC", "MTI", "RB"):
+    for name in ("MTC", "MTI", "RB1", "RB2"):
         line = re.search(rf"^X{name} .*$", deck, re.M).group(0)
         values = dict(re.findall(r"(\w+)=([0-9.]+)", line))
         assert float(values["w"]) == pytest.approx(devices[name]["w"])

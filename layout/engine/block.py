@@ -141,14 +141,12 @@ class Block:
 
     def capacitor(self, name, sizes, nets, x, y=None, group=None, above=None, **options):
         """group: capacitors whose top-plate risers are drawn equally long, so their nets see the same wire.
-        above: a capacitor with the same bottom plate net, stacked under this one and joined to it in Metal5."""
+        above: a capacitor stacked under this one, joined to it in Metal5 where the bottom plates share a net."""
         size = sizes[name]
         capacitor = Capacitor(name, size["w"], size["l"], nets, **options)
         capacitor.prepare(self.layout)
         capacitor.group, capacitor.below = group, above
         if above is not None:
-            if above.bottom != capacitor.bottom:
-                raise ValueError(f"{name} shares no bottom plate with {above.name}")
             y = (above.place[1] + above.size[1] + stack_gap(above, capacitor)) / 1000
         capacitor.place = (nm(x), nm(y))
         self.capacitors.append(capacitor)
@@ -301,7 +299,7 @@ class Block:
     def _capacitors(self):
         anchors, groups = [], []
         for capacitor in self.capacitors:
-            if capacitor.below is not None:
+            if capacitor.below is not None and capacitor.below.bottom == capacitor.bottom:
                 low, high = capacitor.below.metal5(), capacitor.metal5()
                 self.canvas.box("Metal5", max(low.left, high.left), low.top, min(low.right, high.right), high.bottom)
             drawn = capacitor.draw(self.canvas, *capacitor.place)

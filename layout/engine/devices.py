@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .kit import (CONTACT, ENDCAP, LIBRARY, MIM_METAL5, SPACE, TOP_VIA, TOP_VIA_TOPMETAL, TOPMETAL_SPACE,
-                  TOPMETAL_WIDTH, VIA, VIA_SPACE, Canvas, db, device_extent, snap)
+                  TOPMETAL_WIDTH, VIA, VIA_SPACE, WIDE_SPACE, Canvas, db, device_extent, snap)
 
 ISLAND = 720  # Metal5 under the TopVia1, 0.15 um around it and room for four Via4
 
@@ -262,6 +262,8 @@ class Capacitor:
 
 
 def stack_gap(lower, upper):
-    """MIM to MIM distance of two stacked capacitors, so their TopMetal1 plates keep their spacing."""
+    """MIM to MIM distance of two stacked capacitors, so their TopMetal1 plates keep their spacing, and their
+    Metal5 plates too where the bottom plates differ."""
     overhang = (lower.top_plate.top - lower.size[1]) - upper.top_plate.bottom
-    return max(2 * MIM_METAL5, snap(TOPMETAL_SPACE + overhang + 5, 10))
+    plates = 2 * MIM_METAL5 + (0 if lower.bottom == upper.bottom else WIDE_SPACE)
+    return max(plates, snap(TOPMETAL_SPACE + overhang + 5, 10))

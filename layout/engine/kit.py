@@ -44,6 +44,7 @@ VIA_SPACE = 220
 VIA_SPACE_ARRAY = 290  # V*.b1, arrays of more than three rows and columns
 ENDCAP = 50
 SPACE = 250  # metal spacing kept everywhere, above the 0.24 of wide lines
+WIDE_SPACE = 600  # Mn.f, lines over 10 um wide along more than 10 um
 WIRE = 260  # signal tracks and risers
 TOP_VIA = 420
 TOP_VIA_TOPMETAL = 420

@@ -1,0 +1,226 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+WAVEFORM = "core.txt"
+LOW_WAVEFORM = "low.txt"
+HIGH_WAVEFORM = "high.txt"
+COLUMNS = ("vdd", "o1p", "o1n", "lrep", "rep", "vsref", "supply")
+RING = ("o1p", "o1n")
+KICK = 0.2e-9            # s, the start kick of every bench
+SUPPLY_STEP = 0.1        # V, from each plateau to the 1.2 V one
+BAND = 1e-3              # V, settling band of a loop error, about 0.25 % of the tail current at 0.4 V of swing
+FINAL_WINDOW = 2e-9      # s, the end of a window whose mean is the settled value
+HYSTERESIS = 0.2         # of the peak differential voltage
+
+# WINDOWS (s): the ring at 1.2, 1.1 and 1.3 V in its own run each, and the 50 mV step
+NOMINAL = (8e-9, 20e-9)
+STEP = (20e-9, 32e-9)
+SWING = (12e-9, 20e-9)
+
+
+class CoreBenchError(ValueError):
+    pass
+
+
+@dataclass
+class Record:
+    time: np.ndarray
+    vdd: np.ndarray
+    o1p: np.ndarray
+    o1n: np.ndarray
+    lrep: np.ndarray
+    rep: np.ndarray
+    vsref: np.ndarray
+    supply: np.ndarray
+
+    @property
+    def differential(self):
+        return self.o1p - self.o1n
+
+
+def read_columns(path, columns):
+    """A wrdata file: a time column before each vector. Returns the time and each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise CoreBenchError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CoreBenchError(f"{path} is not columns of numbers: {error}") from None
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise CoreBenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
+                             f"not time and value for {', '.join(columns)}")
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) <= 0):
+        raise CoreBenchError(f"{path} has times out of order or values that are not finite")
+    return time, [data[:, 2 * k + 1] for k in range(len(columns))]
+
+
+def read_waveform(path):
+    time, vectors = read_columns(path, COLUMNS)
+    return Record(time, *vectors)
+
+
+def ring_frequency(path, window=NOMINAL):
+    """Frequency of cell 1 in a run that wrote only o1p and o1n."""
+    time, (positive, negative) = read_columns(path, RING)
+    return frequency(time, positive - negative, window)
+
+
+# FREQUENCY
+
+def rising_crossings(time, values, start, stop, hysteresis=HYSTERESIS):
+    """Rising zero crossings inside [start, stop], each armed by a fall below -hysteresis * peak."""
+    inside = (time >= start) & (time <= stop)
+    time, values = time[inside], values[inside]
+    if time.size < 2:
+        raise CoreBenchError(f"no samples from {start * 1e9:g} to {stop * 1e9:g} ns")
+    level = hysteresis * np.max(np.abs(values))
+    crossings, armed = [], False
+    for k in range(values.size - 1):
+        if values[k] < -level:
+            armed = True
+        if armed and values[k] < 0 <= values[k + 1]:
+            fraction = -values[k] / (values[k + 1] - values[k])
+            crossings.append(time[k] + fraction * (time[k + 1] - time[k]))
+            armed = False
+    return np.array(crossings)
+
+
+def frequency(time, values, window, minimum=3):
+    """Mean frequency over the whole periods inside a window."""
+    crossings = rising_crossings(time, values, *window)
+    if crossings.size < minimum + 1:
+        raise CoreBenchError(f"{max(crossings.size - 1, 0)} periods from {window[0] * 1e9:g} to "
+                             f"{window[1] * 1e9:g} ns, {minimum} are needed")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+# PUSHING
+
+def pushing(low, nominal, high, step=SUPPLY_STEP):
+    """Signed change of frequency per volt, in % of the 1.2 V frequency: 1.1 to 1.2 V and 1.2 to 1.3 V."""
+    for name, value in (("1.1 V", low), ("1.2 V", nominal), ("1.3 V", high)):
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise CoreBenchError(f"pushing needs a positive frequency at {name}, got {value!r}")
+    return ((nominal - low) / nominal / step * 100, (high - nominal) / nominal / step * 100)
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept; on a tie the first."""
+    values = list(values)
+    if not values:
+        raise CoreBenchError("no value to pick the worst of")
+    return max(values, key=abs)
+
+
+# SETTLING
+
+def period_average(time, values, period):
+    """Mean over one period centred on each sample, so the ring's ripple drops out."""
+    if period <= 0:
+        raise CoreBenchError("the averaging period must be positive")
+    cumulative = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    low = np.interp(time - period / 2, time, cumulative)
+    high = np.interp(time + period / 2, time, cumulative)
+    left = np.maximum(time - period / 2, time[0])
+    right = np.minimum(time + period / 2, time[-1])
+    return (high - low) / (right - left)
+
+
+def settling(time, error, window, period=None, band=BAND, final=FINAL_WINDOW):
+    """Settling time and overshoot of a loop error after a step at window[0].
+
+    The settled value is the mean over the last `final` seconds of the window. The settling time is the last
+    moment the (period-averaged) error lies outside the band about it. The overshoot is the largest excursion
+    beyond the settled value on the side opposite to the first, largest excursion, as a share of that one."""
+    start, stop = window
+    if period:
+        # the average needs a whole period on each side, so the window ends half a period early
+        stop -= period / 2
+    if stop - start <= 2 * final:
+        raise CoreBenchError(f"a window of {(stop - start) * 1e9:g} ns is too short to settle in")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise CoreBenchError(f"too few samples from {start * 1e9:g} to {stop * 1e9:g} ns")
+    values = period_average(time, error, period) if period else error
+    time, values = time[inside], values[inside]
+    tail = time >= stop - final
+    settled = float(np.mean(values[tail]))
+    deviation = values - settled
+    if np.max(np.abs(deviation[tail])) > band:
+        raise CoreBenchError(f"the error has not settled within {band * 1e3:g} mV by {stop * 1e9:g} ns")
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    settle = 0.0 if outside.size == 0 else float(time[min(outside[-1] + 1, time.size - 1)] - start)
+    first = int(np.argmax(np.abs(deviation)))
+    peak = deviation[first]
+    if abs(peak) <= band:
+        return settle, 0.0
+    beyond = -np.sign(peak) * deviation[first:]
+    return settle, float(max(0.0, np.max(beyond)) / abs(peak) * 100)
+
+
+# FIGURES
+
+def figures(record, low, high):
+    """low, high: the frequencies of the runs at 1.1 and 1.3 V."""
+    vd = record.differential
+    nominal = frequency(record.time, vd, NOMINAL)
+    slopes = pushing(low, nominal, high)
+
+    crossings = rising_crossings(record.time, vd, *NOMINAL)
+    whole = (record.time >= crossings[0]) & (record.time <= crossings[-1])
+    supply = -float(np.trapezoid(record.supply[whole], record.time[whole]) / (crossings[-1] - crossings[0]))
+
+    swing = (record.time >= SWING[0]) & (record.time <= SWING[1])
+    swing_v = float(np.ptp(record.o1p[swing]))
+    replica_drop = float(np.mean(record.vdd[swing] - record.rep[swing]))
+    peak = float(np.max(np.abs(vd[swing])))
+    reached = np.flatnonzero((record.time >= KICK) & (np.abs(vd) >= 0.9 * peak))
+    if reached.size == 0:
+        raise CoreBenchError("the differential swing of cell 1 never reaches 90 % of its settled peak")
+
+    period = 1 / nominal
+    swing_settle, swing_overshoot = settling(record.time, record.lrep - record.vsref, STEP, period)
+    current_settle, current_overshoot = settling(record.time, record.rep - record.vsref, STEP, period)
+    return [
+        ("f_mhz", nominal / 1e6),
+        ("f_low_mhz", low / 1e6),
+        ("f_high_mhz", high / 1e6),
+        ("pushing_pct_per_v", slopes[0]),
+        ("pushing_pct_per_v", slopes[1]),
+        ("pushing_worst_pct_per_v", worst(slopes)),
+        ("swing_v", swing_v),
+        ("swing_ratio", swing_v / replica_drop),
+        ("idd_ma", supply * 1e3),
+        ("t_start_ns", (record.time[reached[0]] - KICK) * 1e9),
+        ("settle_swing_ns", swing_settle * 1e9),
+        ("overshoot_swing_pct", swing_overshoot),
+        ("settle_current_ns", current_settle * 1e9),
+        ("overshoot_current_pct", current_overshoot),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badringsizer.corebench")
+    parser.add_argument("waveform", nargs="?", default=WAVEFORM, help="wrdata file, relative to $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_waveform(folder / args.waveform), ring_frequency(folder / LOW_WAVEFORM),
+                         ring_frequency(folder / HIGH_WAVEFORM))
+    except CoreBenchError as error:
+        print(f"corebench: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Start of the ring core's bias loops from a supply ramp, and of the ring after the kick."""
+
+import argparse
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import corebench, kit, ngspice
+
+COLUMNS = ("vdd", "o1p", "o1n", "lrep", "rep", "vsref", "vbp", "vtn")
+RAMP_NS = 2.0
+KICK_NS = 40.0
+STOP_NS = 60.0
+BAND = 5e-3      # V on a loop error, a wider band than the step test's, because the ramp starts from 0 V
+
+
+class RampError(RuntimeError):
+    pass
+
+
+def started(time, error, band=BAND, start=0.0):
+    """First time after which the error stays inside the band, or None if it never does."""
+    outside = np.flatnonzero((np.abs(error) > band) & (time >= start))
+    if outside.size == 0:
+        return start
+    if outside[-1] + 1 >= time.size:
+        return None
+    return float(time[outside[-1] + 1])
+
+
+def figures(path, kick=KICK_NS * 1e-9):
+    try:
+        time, vectors = corebench.read_columns(path, COLUMNS)
+    except corebench.CoreBenchError as error:
+        raise RampError(str(error)) from None
+    values = dict(zip(COLUMNS, vectors))
+    before = time < kick
+    swing = started(time[before], (values["lrep"] - values["vsref"])[before])
+    current = started(time[before], (values["rep"] - values["vsref"])[before])
+    if swing is None or current is None:
+        loop = "swing" if swing is None else "current"
+        raise RampError(f"the {loop} loop is not inside {BAND * 1e3:g} mV before the kick at {kick * 1e9:g} ns")
+    differential = values["o1p"] - values["o1n"]
+    after = time >= kick
+    peak = float(np.max(np.abs(differential[time >= time[-1] - 5e-9])))
+    reached = np.flatnonzero(after & (np.abs(differential) >= 0.9 * peak))
+    if peak < 0.05 or reached.size == 0:
+        raise RampError(f"the ring does not oscillate after the kick at {kick * 1e9:g} ns")
+    return {"swing_loop_ns": swing * 1e9, "current_loop_ns": current * 1e9,
+            "ring_ns": (time[reached[0]] - kick) * 1e9, "swing_v": peak}
+
+
+def run(netlist, corner, temp, vdd=1.2, itail=37.5e-6, limits_path="signoff/ring_vco.limits.toml", root=None):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise RampError(kit.missing(netlist))
+    entry = next((c for c in kit.read_limits(limits_path)["corner"] if c["name"] == corner), None)
+    if entry is None:
+        raise RampError(f"no corner {corner!r} in the specification")
+    job = ngspice.Job(f"ramp_{corner}_{temp}", "ramp.sp.j2",
+                      {"sections": kit.model_sections(entry), "temp": temp, "netlist": netlist, "vdd": vdd,
+                       "itail": itail, "ramp": RAMP_NS, "kick": KICK_NS, "stop": STOP_NS})
+    result = ngspice.run(job, root or tempfile.mkdtemp(prefix="ramp_"))
+    return figures(result.folder / "ramp.txt"), result.folder / "ramp.txt"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badringsizer ramp")
+    parser.add_argument("--netlist", default="build/signoff/ring_vco/netlists/ring_core.spice")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--itail", type=float, default=37.5e-6)
+    args = parser.parse_args(argv)
+    result, waveform = run(args.netlist, args.corner, args.temp, itail=args.itail)
+    print(f"waveform {waveform}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
