@@ -1,8 +1,10 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
 CELLS := delay_cell ring_core converter converter_dummy
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+# the ring core once more under another name, extracted with capacitance only for the long noise record
+COPIES := ring_core_c
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(COPIES:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds) $(COPIES:%=build/gds/%.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/engine/*.py)
 
 export PDK_ROOT ?= /opt/pdk
@@ -28,6 +30,13 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/netlist.sh |
 	bash xschem/netlist.sh $*
 
 build/netlist/ring_core.spice: xschem/delay_cell.sch
+
+build/netlist/ring_core_c.spice: build/netlist/ring_core.spice
+	sed 's/^\.subckt ring_core /.subckt ring_core_c /' $< > $@
+
+build/gds/ring_core_c.gds: layout/ring_core.py $(LAYOUT_SOURCES) design/ring_vco.json | build/.setup
+	@mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/ring_core.py $@ ring_core_c
 
 build/gds/%.gds: layout/%.py $(LAYOUT_SOURCES) design/ring_vco.json | build/.setup
 	@mkdir -p $(dir $@)

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 BUDGET_NS = {
-    "core": 92,
+    "core": 94,
     "crossing": 0,
     "pnoise": 600,
     "converter": 16,

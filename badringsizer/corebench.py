@@ -19,7 +19,7 @@ HYSTERESIS = 0.2         # of the peak differential voltage
 
 # WINDOWS (s): the ring at 1.2, 1.1 and 1.3 V in its own run each, and the 50 mV step
 NOMINAL = (8e-9, 20e-9)
-STEP = (20e-9, 32e-9)
+STEP = (20e-9, 34e-9)
 SWING = (12e-9, 20e-9)
 
 
@@ -165,6 +165,32 @@ def settling(time, error, window, period=None, band=BAND, final=FINAL_WINDOW):
     return settle, float(max(0.0, np.max(beyond)) / abs(peak) * 100)
 
 
+def decay_constant(time, error, window, period=None, high=0.8, low=0.2):
+    """Time constant of the first fall of the error from its peak: a fit of log |deviation| from `high` down to
+    `low` of the peak, against time, the deviation taken from the settled value at the end of the window."""
+    start, stop = window
+    values = period_average(time, error, period) if period else error
+    if period:
+        stop -= period / 2
+    inside = (time >= start) & (time <= stop)
+    time, values = time[inside], values[inside]
+    deviation = values - np.mean(values[time >= stop - FINAL_WINDOW])
+    first = int(np.argmax(np.abs(deviation)))
+    peak = abs(deviation[first])
+    magnitude = np.abs(deviation[first:])
+    below = np.flatnonzero(magnitude < low * peak)
+    if below.size == 0:
+        raise CoreBenchError("the error never falls below a fifth of its peak")
+    span = slice(0, below[0])
+    kept = magnitude[span] <= high * peak
+    if np.count_nonzero(kept) < 3:
+        raise CoreBenchError("too few samples on the fall of the error to fit its time constant")
+    slope = np.polyfit(time[first:][span][kept], np.log(magnitude[span][kept]), 1)[0]
+    if slope >= 0:
+        raise CoreBenchError("the error does not fall after its peak")
+    return -1 / slope
+
+
 # FIGURES
 
 def figures(record, low, high):
@@ -186,8 +212,17 @@ def figures(record, low, high):
         raise CoreBenchError("the differential swing of cell 1 never reaches 90 % of its settled peak")
 
     period = 1 / nominal
-    swing_settle, swing_overshoot = settling(record.time, record.lrep - record.vsref, STEP, period)
-    current_settle, current_overshoot = settling(record.time, record.rep - record.vsref, STEP, period)
+    loops = []
+    for loop, error in (("swing", record.lrep - record.vsref), ("current", record.rep - record.vsref)):
+        try:
+            settle, overshoot = settling(record.time, error, STEP, period)
+            constant = decay_constant(record.time, error, STEP, period)
+        except CoreBenchError as problem:
+            # the loop's figures stay unprinted, so their rows fail as not measured; the rest still counts
+            print(f"corebench: {loop} loop: {problem}", file=sys.stderr)
+            continue
+        loops += [(f"settle_{loop}_ns", settle * 1e9), (f"overshoot_{loop}_pct", overshoot),
+                  (f"tau_{loop}_ns", constant * 1e9)]
     return [
         ("f_mhz", nominal / 1e6),
         ("f_low_mhz", low / 1e6),
@@ -199,11 +234,7 @@ def figures(record, low, high):
         ("swing_ratio", swing_v / replica_drop),
         ("idd_ma", supply * 1e3),
         ("t_start_ns", (record.time[reached[0]] - KICK) * 1e9),
-        ("settle_swing_ns", swing_settle * 1e9),
-        ("overshoot_swing_pct", swing_overshoot),
-        ("settle_current_ns", current_settle * 1e9),
-        ("overshoot_current_pct", current_overshoot),
-    ]
+    ] + loops
 
 
 def main(argv=None):

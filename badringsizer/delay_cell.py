@@ -21,8 +21,9 @@ NMOS_DRAIN_CAP_PER_UM = 0.65e-15
 PMOS_DRAIN_CAP_PER_UM = 0.75e-15
 # Layout share of a node, from the extracted core at tt, 27 C with 37.5 uA into itail. With the
 # 15 um input pair: 460 MHz with 145.6 fF of MIM, then 503.5 MHz with 120.2 fF (39 fF beyond the
-# devices). With the 30 um pair and 85.6 fF of MIM it ran at 563.2 MHz, which gives 28 fF.
-WIRING_CAP = 28e-15
+# devices). With the 30 um pair and 85.6 fF of MIM it ran at 563.2 MHz, which gives 28 fF. The two-loop core with
+# wire resistance extracted ran at 510.9 MHz with 97.3 fF of MIM, which gives 34 fF.
+WIRING_CAP = 34e-15
 
 # Effective delay constant of the ring as built: the schematic core at tt, 27 C ran at
 # 681 MHz with 139 fF a node, 150 uA a tail and 0.39 V of replica swing, so k = 0.50.

@@ -7,8 +7,8 @@ from pathlib import Path
 from . import delay_cell, kit, ngspice
 
 RING_CELLS = ("x1", "x2", "x3", "x4")
-TRIODE = ("m3", "m4", "mr3")   # the loads, triode by design
-NODES = ("o1p", "xdut.x1.cs", "xdut.x1.tn", "xdut.vbp", "xdut.rep", "xdut.vsref")
+TRIODE = ("m3", "m4", "mr3", "mlr")   # the loads and the load replica, triode by design
+NODES = ("o1p", "xdut.x1.cs", "xdut.x1.tn", "xdut.vbp", "xdut.vtn", "xdut.vcn", "xdut.rep", "xdut.lrep", "xdut.vsref", "xdut.va")
 
 
 class HeadroomError(RuntimeError):

@@ -4,20 +4,13 @@ import argparse
 import tempfile
 from pathlib import Path
 
-from . import kit, ngspice
+from . import corebench, kit, ngspice
 
 SUPPLIES = (1.1, 1.2, 1.3)
 
 
 class PushingError(RuntimeError):
     pass
-
-
-def percent_per_volt(low, high, reference, step):
-    """Signed change of frequency per volt of supply, as % of the reference frequency."""
-    if reference <= 0 or step <= 0:
-        raise PushingError("pushing needs a positive reference frequency and supply step")
-    return (high - low) / reference / step * 100
 
 
 def measure(netlist, corner="tt", temp=27, itail=37.5e-6, limits_path="signoff/ring_vco.limits.toml",
@@ -39,10 +32,11 @@ def measure(netlist, corner="tt", temp=27, itail=37.5e-6, limits_path="signoff/r
         if "f_mhz" not in printed:
             raise PushingError(f"run {job.name} printed no frequency; log {results[job.name].log}")
         frequency[vdd] = printed["f_mhz"]
-    low, nominal, high = (frequency[v] for v in SUPPLIES)
-    return {"frequency_mhz": frequency,
-            "low_pct_per_v": percent_per_volt(low, nominal, nominal, 0.1),
-            "high_pct_per_v": percent_per_volt(nominal, high, nominal, 0.1)}
+    try:
+        low, high = corebench.pushing(*(frequency[v] for v in SUPPLIES))
+    except corebench.CoreBenchError as error:
+        raise PushingError(str(error)) from None
+    return {"frequency_mhz": frequency, "low_pct_per_v": low, "high_pct_per_v": high}
 
 
 def main(argv=None):

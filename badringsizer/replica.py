@@ -24,6 +24,11 @@ OUTPUT_STAGE_CURRENT = 60e-6
 # vcn against it. Both shrink the disturbance that the loops must remove. Sides in um.
 SUPPLY_TIE_SIDE = 10.0
 CASCODE_BYPASS_SIDE = 16.0
+# rppd in series with CA and CT (about 1.8 and 1.7 kohm), a zero near each loop's crossing. Without them both loops
+# rang at -40 C, where the OTAs' gm is highest: after a 50 mV step of vdd the current loop's error swung back by
+# half of its first excursion. Lengths in um.
+ZERO_A_LENGTH = 3.2
+ZERO_B_LENGTH = 3.0
 
 
 class ReplicaError(ValueError):
@@ -67,7 +72,8 @@ def size(cell, half, swing_segment, mirror_drop, itail, compensation_side):
         "MPN1": mos(pmos, 4.0, 0.5), "MPN2": mos(pmos, 4.0, 0.5),
         "MPC1": mos(pmos, 1.0, 0.5), "MPC2": mos(pmos, 1.0, 0.5), "MNCB": mos(nmos, 0.5, 1.0),
         "MPV": mos(pmos, 0.4, 1.5), "MNV": mos(nmos, 1.0, 2.0),
-        "MSU1": mos(nmos, 1.0, 0.5), "MSU2": mos(nmos, 1.0, 0.5), "MSU3": mos(pmos, 0.15, 5.0),
+        # MSU2 is a scaled copy of MNB, so it lets vcp go only once vnb is within about 90 mV of its final value
+        "MSU1": mos(nmos, 1.0, 0.5), "MSU2": mos(nmos, 0.5, 2.0), "MSU3": mos(pmos, 0.15, 5.0),
         # VNB DIODE AND SWING REFERENCE, BOTH WITH REGULATED CASCODES
         "MNBC": mos(nmos, 4.0, 1.0), "MNB": mos(nmos, 4.0, 2.0),
         "MBN": mos(nmos, 4.0, 0.3), "MPBN": mos(pmos, 0.5, 0.5),
@@ -92,11 +98,13 @@ def size(cell, half, swing_segment, mirror_drop, itail, compensation_side):
         "MPCA": mos(pmos, 4.0, 0.5), "MPCB": mos(pmos, 4.0, 0.5),
         "MNKA": mos(nmos, 2.0, 0.5), "MNKB": mos(nmos, 2.0, 0.5),
         "MNMA": mos(nmos, 2.0, 0.5), "MNMB": mos(nmos, 2.0, 0.5),
-        "CA": cmim(compensation_side),
+        "CA": cmim(compensation_side), "RZA": rppd(ZERO_A_LENGTH),
         "MNPD": mos(nmos, 8.0, 2.0), "MPD": mos(pmos, 1.2, 0.13), "CC": cmim(SUPPLY_TIE_SIDE),
         # PRESETS OF VA AND VTN AT POWER-UP
-        "MDA": mos(nmos, 4.0, 2.0), "MUA": mos(pmos, 0.5, 1.0), "MAA": mos(nmos, 1.0, 0.13),
-        "MDB": mos(nmos, 4.0, 0.3), "MUB": mos(pmos, 0.5, 1.0), "MAB": mos(nmos, 1.0, 0.13),
+        # each detector is a small copy of the device its node drives (MNPD, a ring tail), so it lets go of the
+        # node a little below its operating point at every corner
+        "MDA": mos(nmos, 0.5, 2.0), "MUA": mos(pmos, 0.5, 1.0), "MAA": mos(nmos, 1.0, 0.13),
+        "MDB": mos(nmos, 1.0, 0.3), "MUB": mos(pmos, 0.5, 1.0), "MAB": mos(nmos, 1.0, 0.13),
         # HALF REPLICA AND OTA B
         **half,
         "MNOC": mos(nmos, 1.0, 0.5), "MNOD": mos(nmos, 1.0, 0.5), "MNOU": mos(nmos, 2.0, 2.0),
@@ -104,7 +112,7 @@ def size(cell, half, swing_segment, mirror_drop, itail, compensation_side):
         "MPCC": mos(pmos, 4.0, 0.5), "MPCD": mos(pmos, 4.0, 0.5),
         "MNKC": mos(nmos, 2.0, 0.5), "MNKD": mos(nmos, 2.0, 0.5),
         "MNMC": mos(nmos, 2.0, 0.5), "MNMD": mos(nmos, 2.0, 0.5),
-        "CT": cmim(compensation_side),
+        "CT": cmim(compensation_side), "RZB": rppd(ZERO_B_LENGTH),
     }
     return devices
 

@@ -30,7 +30,7 @@ alterparam stair = 1
 reset
 
 * SCALED TO 528 MHZ, 50 MV STEP AT 20 NS
-tran 20p 32n
+tran 20p 34n
 wrdata core.txt v(vdd) v(o1p) v(o1n) v(xdut.lrep) v(xdut.rep) v(xdut.vsref) i(Vdd)
 let low_supply = nominal - 0.1
 let high_supply = nominal + 0.1

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Iref ibias 0 20u
 Itl vdd itail {itail_set}
 Ikick 0 o1p pulse(0 50u 0.2n 0.1n 0.1n 0.3n 1)
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core_c
 
 * noise of each cell, as a differential current across its outputs
 In1 o1p o1n trnoise({noise_set} 20p 0 0)

@@ -63,7 +63,8 @@ NETS = {
     "MNKB": ("va", "vcb", "kb", "vss"),
     "MNMA": ("ka", "ma", "vss", "vss"),
     "MNMB": ("kb", "ma", "vss", "vss"),
-    "CA": ("va", "vss"),
+    "CA": ("vaz", "vss"),
+    "RZA": ("va", "vaz", "vss"),
     "MPD": ("vbp", "vbp", "vdd", "vdd"),
     "MNPD": ("vbp", "va", "vss", "vss"),
     "MUA": ("xa", "ibias", "vdd", "vdd"),
@@ -87,14 +88,15 @@ NETS = {
     "MNKD": ("vtn", "vcb", "kd", "vss"),
     "MNMC": ("kc", "mc", "vss", "vss"),
     "MNMD": ("kd", "mc", "vss", "vss"),
-    "CT": ("vtn", "vss"),
+    "CT": ("vtz", "vss"),
+    "RZB": ("vtn", "vtz", "vss"),
     "CC": ("vbp", "vdd"),
     "CB": ("vcn", "vss"),
 }
 
 # FLOORPLAN (rows from the bottom, each with its gate side; "tap" is a tie, "|" a wider gap between groups)
 FLOORPLAN = [
-    ("flat", ["RB1", "RB2", "RS1", "RS2", "RS3", "RS4"]),
+    ("flat", ["RB1", "RB2", "RS1", "RS2", "RS3", "RS4", "RZA", "RZB"]),
     ("down", ["tap", "MR5", "MR6", "tap", "MSI", "MLI", "MXI", "tap", "MTI", "MNS", "MNB", "tap", "|", "MNV", "MDB",
               "MNMD", "MNMC", "MNOU", "tap", "|", "MNOT", "MNMA", "MNMB", "MDA", "tap"]),
     ("down", ["tap", "MR1", "MSC", "MBS", "MBL", "MLC", "MXC", "tap", "MTC", "MNSC", "MBW", "MBN", "MNBC", "tap",
@@ -172,8 +174,8 @@ def bias(layout, cell):
     return block, block.finish(ports=["ibias", "itail"], labels=["rep", "lrep", "vsref", "va"])
 
 
-def build(layout):
-    cell = layout.create_cell("ring_core")
+def build(layout, name="ring_core"):
+    cell = layout.create_cell(name)
     block, core = bias(layout, cell)
     unit = delay_cell.build(layout)
     canvas = block.canvas
@@ -212,6 +214,7 @@ def build(layout):
 
 
 if __name__ == "__main__":
+    # a second name gives the same layout as ring_core_c, which the noise bench simulates with capacitance only
     layout = new_layout()
-    top = build(layout)
+    top = build(layout, sys.argv[2] if len(sys.argv) > 2 else "ring_core")
     write(layout, top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring_core.gds")

@@ -208,8 +208,8 @@ C {lab_pin.sym} -520 -430 0 1 {name=lb38 sig_type=std_logic lab=su}
 C {lab_pin.sym} -520 -490 0 1 {name=lb39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -520 -460 0 1 {name=lb40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 -330 0 0 {name=MSU2
-l=0.5u
-w=1u
+l=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -742,7 +742,7 @@ l=34u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 940 0 1 {name=lb205 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1260 940 0 1 {name=lb205 sig_type=std_logic lab=vaz}
 C {lab_pin.sym} 1260 1000 0 1 {name=lb206 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1100 0 0 {name=MPD
 l=0.13u
@@ -783,7 +783,7 @@ C {lab_pin.sym} 1580 -490 0 1 {name=lb217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -460 0 1 {name=lb218 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -330 0 0 {name=MDA
 l=2u
-w=4u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -819,7 +819,7 @@ C {lab_pin.sym} 1580 -100 0 1 {name=lb229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -70 0 1 {name=lb230 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=MDB
 l=0.3u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1030,7 +1030,7 @@ l=34u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2160 940 0 1 {name=lb299 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2160 940 0 1 {name=lb299 sig_type=std_logic lab=vtz}
 C {lab_pin.sym} 2160 1000 0 1 {name=lb300 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1260 1360 0 0 {name=CC
 model=cap_cmim
@@ -1050,3 +1050,25 @@ spiceprefix=X
 }
 C {lab_pin.sym} 960 810 0 1 {name=lb400 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 960 870 0 1 {name=lb401 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1380 970 0 0 {name=RZA
+w=0.5u
+l=3.2u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1380 940 0 1 {name=lb404 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1380 1000 0 1 {name=lb405 sig_type=std_logic lab=vaz}
+C {sg13g2_pr/rppd.sym} 2280 970 0 0 {name=RZB
+w=0.5u
+l=3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2280 940 0 1 {name=lb406 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 2280 1000 0 1 {name=lb407 sig_type=std_logic lab=vtz}
