@@ -14,6 +14,9 @@ PASSED_ON = {
     "vi": ("vi", "main"),
     "loops": ("replica", "main"),
     "ramp": ("ramp", "main"),
+    "tailfault": ("tailfault", "main"),
+    "presets": ("presets", "main"),
+    "loopgain": ("loopgain", "main"),
 }
 
 # every error a command knows how to explain in one line
@@ -21,7 +24,7 @@ KNOWN_ERRORS = ("antenna.AntennaError", "budget.BudgetError", "corebench.CoreBen
                 "gmid.GmidError", "handmodel.HandModelError", "headroom.HeadroomError", "kit.KitError",
                 "mismatch.MismatchError", "ngspice.SimulationError", "pnoise.PnoiseError", "proof.ProofError",
                 "pushing.PushingError", "rate.RateError", "replica.ReplicaError", "vi.ViError", "views.ViewError",
-                "ramp.RampError")
+                "ramp.RampError", "tailfault.TailFaultError", "presets.PresetError", "loopgain.LoopGainError")
 
 
 def known_errors():

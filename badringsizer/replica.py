@@ -101,10 +101,11 @@ def size(cell, half, swing_segment, mirror_drop, itail, compensation_side):
         "CA": cmim(compensation_side), "RZA": rppd(ZERO_A_LENGTH),
         "MNPD": mos(nmos, 8.0, 2.0), "MPD": mos(pmos, 1.2, 0.13), "CC": cmim(SUPPLY_TIE_SIDE),
         # PRESETS OF VA AND VTN AT POWER-UP
-        # each detector is a small copy of the device its node drives (MNPD, a ring tail), so it lets go of the
-        # node a little below its operating point at every corner
-        "MDA": mos(nmos, 0.5, 2.0), "MUA": mos(pmos, 0.5, 1.0), "MAA": mos(nmos, 1.0, 0.13),
-        "MDB": mos(nmos, 1.0, 0.3), "MUB": mos(pmos, 0.5, 1.0), "MAB": mos(nmos, 1.0, 0.13),
+        # Each detector is a copy of the device its node drives (half of MNPD, a twelfth of a ring tail) against a
+        # 1.25 uA pull-up, so it holds its follower off down to a twentieth of the 528 MHz current: the tuning
+        # window and the band codes move the currents over about 3.4 times.
+        "MDA": mos(nmos, 4.0, 2.0), "MUA": mos(pmos, 0.5, 1.0), "MAA": mos(nmos, 1.0, 0.13),
+        "MDB": mos(nmos, 4.0, 0.3), "MUB": mos(pmos, 0.5, 1.0), "MAB": mos(nmos, 1.0, 0.13),
         # HALF REPLICA AND OTA B
         **half,
         "MNOC": mos(nmos, 1.0, 0.5), "MNOD": mos(nmos, 1.0, 0.5), "MNOU": mos(nmos, 2.0, 2.0),

@@ -1,4 +1,6 @@
 * core: ring core at 528 MHz, bias settling on a 50 mV supply step, pushing at 1.1 and 1.3 V
+* a shunt of 1 Tohm on every node; without it the operating point of the extracted core fails at fs, -40 C
+.option rshunt=1e12
 .param itail_set = 37.5u
 .param supply = {vdd}
 .param stair = 0

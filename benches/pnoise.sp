@@ -1,4 +1,6 @@
 * pnoise: phase noise of the ring core at 1 MHz offset from its period jitter, with trnoise sized by .noise on one delay cell
+* a shunt of 1 Tohm on every node; without it the operating point of the extracted core fails at fs, -40 C
+.option rshunt=1e12
 .param itail_set = 37.5u
 .param vcm_set = 0.9
 .param vbp_set = 0.4

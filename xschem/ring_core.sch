@@ -783,7 +783,7 @@ C {lab_pin.sym} 1580 -490 0 1 {name=lb217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -460 0 1 {name=lb218 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -330 0 0 {name=MDA
 l=2u
-w=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -819,7 +819,7 @@ C {lab_pin.sym} 1580 -100 0 1 {name=lb229 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -70 0 1 {name=lb230 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=MDB
 l=0.3u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,4 +1,5 @@
 * headroom: ring core at its balanced operating point
+.option rshunt=1e12
 {% for library, section in sections %}.lib {{ library }} {{ section }}
 {% endfor %}.temp {{ temp }}
 .include {{ netlist }}

@@ -1,4 +1,5 @@
 * pushing: ring core at a fixed itail, frequency against supply
+.option rshunt=1e12
 {% for library, section in sections %}.lib {{ library }} {{ section }}
 {% endfor %}.temp {{ temp }}
 .include {{ netlist }}

@@ -1,4 +1,5 @@
 * ramp: ring core from a supply ramp, both bias loops start, then the kick
+.option rshunt=1e12
 {% for library, section in sections %}.lib {{ library }} {{ section }}
 {% endfor %}.temp {{ temp }}
 .include {{ netlist }}
