@@ -55,6 +55,8 @@ def main(argv=None):
     rating = commands.add_parser("rate", help="seconds per simulated ns of a ring-core netlist")
     rating.add_argument("netlist")
     rating.add_argument("--ns", type=float, default=20)
+    rating.add_argument("--step", default="5p", help="print step, which sets ngspice's largest time step")
+    rating.add_argument("--cell", default="ring_core", help="ring_core_c for the capacitance-only copy")
     args = parser.parse_args(argv)
 
     if args.command == "size":
@@ -68,7 +70,7 @@ def main(argv=None):
         views.main(["design/ring_vco.json", "xschem"])
     elif args.command == "rate":
         from . import rate
-        result = rate.measure(args.netlist, args.ns)
+        result = rate.measure(args.netlist, args.ns, step=args.step, cell=args.cell)
         for key, value in result.items():
             print(f"{key} = {value:.4g}")
     return 0

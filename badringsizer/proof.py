@@ -70,7 +70,7 @@ def misses(predicted, simulated, tolerance=TOLERANCE):
 def simulate(netlist, entries, itail, root=None, workers=5):
     jobs = [ngspice.Job(f"proof_{entry['name']}", "pushing.sp.j2",
                         {"sections": kit.model_sections(entry), "temp": entry["temp"], "netlist": netlist,
-                         "vdd": SUPPLY, "itail": itail, "stop": 30, "settle": 18, "periods": 5})
+                         "vdd": SUPPLY, "itail": itail, "stop": 36, "settle": 18, "periods": 5})
             for entry in entries]
     results = ngspice.run_batch(jobs, root or tempfile.mkdtemp(prefix="proof_"), workers=workers)
     simulated = {}

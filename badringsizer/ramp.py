@@ -10,8 +10,8 @@ from . import corebench, kit, ngspice
 
 COLUMNS = ("vdd", "o1p", "o1n", "lrep", "rep", "vsref", "vbp", "vtn")
 RAMP_NS = 2.0
-KICK_NS = 40.0
-STOP_NS = 60.0
+KICK_NS = 80.0
+STOP_NS = 100.0
 BAND = 5e-3      # V on a loop error, a wider band than the step test's, because the ramp starts from 0 V
 
 
@@ -40,7 +40,10 @@ def figures(path, kick=KICK_NS * 1e-9):
     current = started(time[before], (values["rep"] - values["vsref"])[before])
     if swing is None or current is None:
         loop = "swing" if swing is None else "current"
-        raise RampError(f"the {loop} loop is not inside {BAND * 1e3:g} mV before the kick at {kick * 1e9:g} ns")
+        error = (values["lrep"] if swing is None else values["rep"]) - values["vsref"]
+        at_kick = error[np.searchsorted(time, kick) - 1] * 1e3
+        raise RampError(f"the {loop} loop is not inside {BAND * 1e3:g} mV before the kick at {kick * 1e9:g} ns "
+                        f"({at_kick:+.0f} mV there)")
     differential = values["o1p"] - values["o1n"]
     after = time >= kick
     peak = float(np.max(np.abs(differential[time >= time[-1] - 5e-9])))
@@ -62,7 +65,34 @@ def run(netlist, corner, temp, vdd=1.2, itail=37.5e-6, limits_path="signoff/ring
                       {"sections": kit.model_sections(entry), "temp": temp, "netlist": netlist, "vdd": vdd,
                        "itail": itail, "ramp": RAMP_NS, "kick": KICK_NS, "stop": STOP_NS})
     result = ngspice.run(job, root or tempfile.mkdtemp(prefix="ramp_"))
-    return figures(result.folder / "ramp.txt"), result.folder / "ramp.txt"
+    return result.folder / "ramp.txt"
+
+
+def plot(waveform, path, title):
+    """Both loop errors and the ring's differential voltage against time, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    time, vectors = corebench.read_columns(waveform, COLUMNS)
+    values = dict(zip(COLUMNS, vectors))
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 5), sharex=True)
+    upper.plot(time * 1e9, (values["lrep"] - values["vsref"]) * 1e3, label="swing loop, lrep - vsref")
+    upper.plot(time * 1e9, (values["rep"] - values["vsref"]) * 1e3, label="current loop, rep - vsref")
+    upper.set_ylim(-100, 100)
+    upper.set_ylabel("error (mV)")
+    upper.legend(loc="lower right")
+    upper.grid(True, alpha=0.3)
+    lower.plot(time * 1e9, values["vdd"], label="vdd")
+    lower.plot(time * 1e9, values["o1p"] - values["o1n"], label="o1p - o1n")
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("V")
+    lower.legend(loc="lower right")
+    lower.grid(True, alpha=0.3)
+    upper.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
 
 
 def main(argv=None):
@@ -71,9 +101,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--itail", type=float, default=37.5e-6)
+    parser.add_argument("--png", help="also draw both loop errors and the ring into this file")
     args = parser.parse_args(argv)
-    result, waveform = run(args.netlist, args.corner, args.temp, itail=args.itail)
+    waveform = run(args.netlist, args.corner, args.temp, itail=args.itail)
     print(f"waveform {waveform}")
+    if args.png:
+        plot(waveform, args.png, f"ring core from a 2 ns supply ramp, {args.corner} {args.temp:g} C, kick at "
+                                 f"{KICK_NS:g} ns")
+    result = figures(waveform)
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -10,6 +10,7 @@ from pathlib import Path
 from .kit import kit_path, missing
 
 DECK = """* rate: ring core at tt, 27 C, one thread
+.option rshunt=1e12
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -18,14 +19,17 @@ Vdd vdd 0 1.2
 Iref ibias 0 20u
 Itl vdd itail {itail}
 Ikick 0 o1p pulse(0 50u 0.2n 0.1n 0.1n 0.3n 1)
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n {cell}
 .control
 set num_threads=1
-tran 5p {stop}n
+tran {step} {stop}n
 meas tran ta when v(o1p)=v(o1n) rise=2
 meas tran tb when v(o1p)=v(o1n) rise=7
+meas tran supply avg i(Vdd) from=ta to=tb
 let f_mhz = 5 / (tb - ta) / 1e6
+let idd_ma = -supply * 1e3
 echo "f_mhz = $&f_mhz"
+echo "idd_ma = $&idd_ma"
 .endc
 .end
 """
@@ -35,7 +39,7 @@ class RateError(RuntimeError):
     pass
 
 
-def measure(netlist, stop_ns=20, itail=37.5e-6):
+def measure(netlist, stop_ns=20, itail=37.5e-6, step="5p", cell="ring_core"):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise RateError(missing(netlist))
@@ -45,17 +49,21 @@ def measure(netlist, stop_ns=20, itail=37.5e-6):
     with tempfile.TemporaryDirectory(prefix="rate_") as folder:
         shutil.copy(kit, folder)
         deck = Path(folder) / "rate.sp"
-        deck.write_text(DECK.format(netlist=netlist, itail=itail, stop=stop_ns))
+        deck.write_text(DECK.format(netlist=netlist, itail=itail, stop=stop_ns, step=step, cell=cell))
         start = time.monotonic()
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                                 env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
         elapsed = time.monotonic() - start
-    lines = [l for l in result.stdout.splitlines() if l.startswith("f_mhz = ")]
-    if result.returncode != 0 or not lines:
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("f_mhz", "idd_ma"):
+            printed[name] = value
+    if result.returncode != 0 or len(printed) < 2:
         raise RateError(f"ngspice failed on {netlist}: {result.stderr[-400:]}")
     try:
-        frequency = float(lines[0].split("=")[1])
+        frequency, current = float(printed["f_mhz"]), float(printed["idd_ma"])
     except ValueError:
         raise RateError(f"the ring did not oscillate for five periods in {stop_ns} ns") from None
     return {"seconds_per_ns": elapsed / stop_ns, "seconds": elapsed, "simulated_ns": stop_ns,
-            "f_mhz": frequency}
+            "f_mhz": frequency, "idd_ma": current}

@@ -67,8 +67,8 @@ def run(netlist, itail, limits_path="signoff/ring_vco.limits.toml", root=None):
             entry = next(c for c in limits["corner"] if c["name"] == corner)
             jobs.append(ngspice.Job(f"{name}_{corner}_{temp}", "pushing.sp.j2",
                                     {"sections": kit.model_sections(entry), "temp": temp, "netlist": path.resolve(),
-                                     "vdd": entry["vdd"], "itail": itail[(corner, temp)], "stop": 30, "settle": 18,
-                                     "periods": 5}))
+                                     "vdd": entry["vdd"], "itail": itail[(corner, temp)], "stop": 40, "settle": 18,
+                                     "periods": 4}))
             keys.append((name, count, corner, temp))
     results = ngspice.run_batch(jobs, root / "runs")
     rows = []

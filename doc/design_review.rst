@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. The fixes now stand in the architecture under Ring VCO (with its Simulation budget), Charge pump and Faults. This page keeps our own record of the twelve findings R1 to R12. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
+The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. A second round reviewed the two-loop replica bias (findings R13 to R17 of that document). This page keeps our own record of those findings, of the findings of our own runs, and of a review of the bias as drawn. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
 
-So far we have the delay cell and the ring core (schematic, layout, and signoff's drc, lvs and pex), the first hand sizing in ``badringsizer/delay_cell.py``, the ``core`` testbench on the extracted ring core and the ``crossing`` testbench on the extracted delay cell. The V-to-I converter, the band DAC, the CML-to-CMOS converters, the tune, iq, pnoise and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+So far we have the delay cell, the two-loop ring core and the CML-to-CMOS converter with its dummy (schematic, layout, and signoff's drc, lvs and pex), the sizer's hand sizing, and the ``core``, ``crossing``, ``pnoise`` and ``converter`` testbenches. The V-to-I converter, the band DAC, the whole ``ring_vco`` cell, the tune, iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
 
 Findings
 --------
@@ -41,7 +41,7 @@ Findings
      - Halving only the ring tails leaves the replica, ``vbp`` and the load resistance as they were. The ring runs at half current and half swing with the same delay, so tail_w_halved fails neither tuning_high nor supply_current.
      - serious
      - The fault halves every output device of the tail mirror, ring and replica alike. tuning_high then fails by value, and supply_current fails as not measured because the 528 MHz search (in may_fail) cannot reach its point.
-     - Not yet covered. Planned: the faults tail_w_halved_tuning and tail_w_halved_current.
+     - Not yet covered by the faults. With two loops the patch must also halve the load replica's sink (R13); ``python -m badringsizer tailfault`` shows the difference on the extracted core.
    * - R6
      - Opening the OTA output leaves ``vbp`` held by the compensation capacitor to ``vdd``. In a transient pushing then passes, and from a fresh operating point the loads turn off and the run is void.
      - serious
@@ -77,6 +77,31 @@ Findings
      - minor
      - The binding row iq_error_corners takes the same lag without mismatch at all 15 points from the tune testbench.
      - Not yet covered. Planned: iq_error_corners.
+   * - R13
+     - With two loops, halving the ring tails and the half replica's tail is absorbed: OTA B raises ``vtn`` until the narrower tails carry the same current.
+     - serious
+     - The faults tail_w_halved_tuning and tail_w_halved_current also halve the load replica's sink ``MSI``, which sets every tail current.
+     - ``python -m badringsizer tailfault --itail 37.87e-6 43.67e-6`` on the extracted core: tails alone 526.7 against 528.1 MHz at tt and 27 C (absorbed), tails and sink 284.3 MHz; at ss and 85 C 524.7 and 291.0 against 526.1 MHz. The fault entries come with the whole cell.
+   * - R14
+     - At the supply step both biases start off; OTA A must slew its compensation node, and loop B cannot settle before the half replica's load conducts, so a short record ends before the swing settles.
+     - serious for the startup testbench
+     - A start-up circuit releases ``vcp`` once ``vnb`` conducts, and presets pull ``va`` and ``vtn`` up from 0 V. The startup record is 60 ns with the kick after the bias.
+     - ``python -m badringsizer ramp`` on the extracted core: both loops inside 5 mV by 91 ns at ss and -40 C and by 65 ns at ff and 85 C, the ring starting by itself before that. The bias starts, but too slowly for the 50 ns startup row; not yet solved.
+   * - R15
+     - A tune point cannot fit in 80 ns, because every plateau needs both loops' settling plus its measuring window.
+     - serious
+     - Plateaus from the measured settling plus the window, one 528 MHz plateau for current, lag and the 1.2 V pushing point, the band check from the sizer's code.
+     - The settling figures of the ``core`` testbench (6 to 11 ns for a 50 mV supply step) are the input; the tune testbench is not built. Larger steps slew longer (B5).
+   * - R16
+     - The VCO and CI budgets do not close with RC extraction of the whole cell.
+     - serious
+     - Wire resistance on the ring core only; the whole cell keeps capacitance; the whole cell's rate is measured before its testbenches.
+     - ``parasitics = "rc"`` for ``ring_core`` in ``signoff/ring_vco.toml``; 20 ps against 5 ps and RC against capacitance only in *Ring core*, section Wire resistance (0.06 % and 2.3 % in frequency). The noise testbench runs the capacitance-only copy ``ring_core_c``. The whole cell's rate is not yet measured.
+   * - R17
+     - The supply-current margin is 2 %, not 10 %.
+     - minor
+     - The budget is rebuilt from measured currents and held to 1.35 mA at the worst point.
+     - The stretch row core_current prints the core at 15 points: 0.90 to 1.15 mA (1.02 mA at tt), over the plan's 0.97 mA for the core with the load replica and OTA B. Not yet covered for the whole cell (B1).
 
 Findings of the first runs
 --------------------------
@@ -100,18 +125,18 @@ These came from our own runs of the ring core and its layout, described in *Ring
    * - F2
      - With an ideal ``itail`` the extracted core pushes +5.6 and +4.9 %/V at tt (``python -m badringsizer pushing``), because the tail stack passes part of the common-source movement at the crossing to the tail current and the input pair's gate capacitance moves with the common mode.
      - serious
-     - The cascode went from L = 0.13 um to 0.2 um (5 to 3.5 %/V with the 15 um pair). A swing reference built from the tail's unit devices gained little and was not kept. The 1 %/V budget a path is not met.
-     - ``python -m badringsizer pushing`` measures it, and ``tests/test_pushing.py`` holds its arithmetic. The locked pushing row waits for the V-to-I converter and the tune testbench.
+     - The two-loop bias with regulated cascodes and OTA A on a second stage. What remains is the input pair's body effect, +1.3 to +3.4 %/V (``python -m badringsizer pushing --without-body-effect``). An isolated p-well passes DRC and LVS but its junction is lost in extraction, so it was not used.
+     - The binding project row core_pushing at 15 points on the extracted core: -0.30 to +3.11 %/V, missed at 10 of 30 slopes at hot corners, listed in ``signoff/pending``. ``tests/test_corebench.py`` holds the arithmetic.
    * - F3
      - The first hand sizing left out the input pair's body effect. It claimed 0.13 V of headroom at 1.1 V, ss and -40 C, where the crossing testbench on the same cell gave 0.068 V (``signoff sim signoff/ring_vco.toml crossing --corner ss --at vdd=1.1 --at temp=-40 --schematic``, 15 um pair).
      - serious
      - The hand model carries a fitted body-effect shift, and the pair grew from 15 um to 30 um. The extracted cell now keeps 0.106 V.
      - The crossing_margin row, and ``tests/test_headroom.py``, which holds the hand model's common source to a simulated operating point within 40 mV.
    * - F4
-     - At 1.1 V and the hot or cold extreme corners some bias devices leave saturation at the balanced operating point: the OTA's output cascodes where ``vbp`` sits near its floor (ss), and the PMOS cascode of the ``vcb`` branch (ss and ff at 85 C), by up to 0.2 V.
+     - At 1.1 V and the hot or cold extreme corners some bias devices of the two-loop core leave saturation at the balanced operating point: the long sinks at 85 C by up to 0.12 V (matched pairs, so the ratio holds), the ``vcn`` branch's ``MXI`` by 0.19 V at ff and 85 C, which lowers ``vcn`` until the ring tails lose 0.02 V, and the OTAs' cascodes, mirrors and output stage by up to 0.09 V.
      - minor
-     - None yet. The replica still holds its reference within 10 mV at those points. The bias network needs its own cascode biases, which is left for the refinement of the VCO.
-     - ``python -m badringsizer headroom --corner ss --temp 85 --vdd 1.1`` shows it. No row judges it yet.
+     - None yet. Each exception is listed with its Vds - Vdsat in *Ring core*, section Headroom at 1.1 V. Tried and not kept: a lower ``vcb`` and a wider ``MXC`` (the current loop's overshoot rose), ``MXC`` on the ``itail`` booster (overshoot up to 44 %).
+     - ``python -m badringsizer headroom --corner ff --temp 85`` shows it; the crossing_margin row holds the ring's tail stack (0.106 V at ss and -40 C). No row judges the bias devices.
    * - F5
      - ``signoff`` runs no antenna rules, and ``vbp`` alone carries about 50 fF of wire to ten gates.
      - minor
@@ -157,3 +182,71 @@ A second review of the plan and the specification found the five cases below by 
      - serious
      - The DAC decodes the four bits to 15 branches, each adding at most 6 % of the current below it, and all 15 steps and the span are checked at every corner.
      - Not yet covered (band DAC not built).
+
+Review of the bias as drawn
+---------------------------
+
+One reviewer with no part in the design read the locked specification, the plan, and a note that replaces the plan's list under Replica bias with the bias as drawn, and checked it. The review worked by hand calculation and short ngspice runs. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The core's 1.05 mA with the V-to-I converter and DAC (80 uA), four converters, four dummy inputs and ``ibias`` comes to 1.38 to 1.41 mA at tt and about 1.6 mA at ss and 85 C, over the 1.5 mA row.
+     - serious
+     - Not fixed yet. Candidates: the cascode-bias branch at a quarter of ``itail`` (its 1:1 copy costs 75 uA; a quarter made ``vcn`` too slow on supply steps), less current in ``MPD``, and node capacitance traded for tail current. To be settled with the whole cell.
+     - The stretch row core_current (1.15 mA at ss and 85 C); supply_current waits for the tune testbench.
+   * - B2
+     - Away from the 528 MHz current the load replica's gain changes: at 0.6 times ``itail`` both loops lose margin at -40 C.
+     - serious
+     - Not fixed yet. The compensation must be set for the highest load-replica gain without making the loops too slow at 1.5 times.
+     - ``python -m badringsizer loopgain``: at 0.6 times 42.7 and 39.2 degrees (swing, current loop) at ss and -40 C; at the 528 MHz current the current loop keeps under 60 degrees at 8 of 30 points. The command ends with 1 while a margin is under 60 degrees.
+   * - B3
+     - A preset that lets go "a little below" the 528 MHz point keeps its follower on at the bottom of the window, clamping ``va``.
+     - serious
+     - Fixed: the detectors are a half of ``MNPD`` and a twelfth of a ring tail against 1.25 uA, so they hold the followers off down to a twentieth of the 528 MHz current. The first cut sourced 9.9 uA at 0.3 times ``itail``.
+     - ``python -m badringsizer presets`` (largest follower current 0.01 nA over 0.3 to 1.6 times ``itail`` at 15 points and 1.1 and 1.3 V) and ``tests/test_presets.py``.
+   * - B4
+     - The bias network's noise (OTA A and the swing reference) reaches the frequency through the loads, near -90 dBc/Hz at 1 MHz by hand, and the noise testbench injects only the delay cells' noise.
+     - serious
+     - Not fixed yet: filter ``vsref`` and enlarge OTA A's input devices, and inject the bias noise in the testbench.
+     - Not yet covered; the phase_noise row (stretch) reads -90.3 to -93.0 dBc/Hz without it.
+   * - B5
+     - A step of ``vctrl`` across the window moves ``va`` by 0.14 to 0.22 V, which OTA A slews at about 6 mV/ns, 24 to 38 ns, against plateaus sized from the 6 to 11 ns small-signal settling.
+     - serious
+     - Not fixed yet. The tune testbench must size its plateaus from its largest step or the bias gets a slew boost.
+     - Not yet covered (tune testbench not built).
+   * - B6
+     - The load replica's mismatch (3 % sigma of current at tt) moves the iq samples' frequency by more than the 2 % check.
+     - minor
+     - To be met in the iq testbench: retrim ``vctrl`` for each sample or widen the check.
+     - Not yet covered (iq testbench not built).
+   * - B7
+     - The core's pushing already exceeds its 2 %/V budget at hot corners, and the V-to-I fold and DAC add theirs.
+     - minor
+     - The remainder is the input pairs' body effect; the plan's split of the 5 %/V row stands until the whole cell is measured.
+     - core_pushing (listed misses); the locked pushing row waits for the tune testbench.
+   * - B8
+     - ``MNPD`` is in triode at ss with 1.25 times the current, and the boosters' pull-ups have 40 to 130 mV at ss and -40 C.
+     - minor
+     - Listed with the other exceptions under F4.
+     - ``python -m badringsizer headroom``.
+   * - B9
+     - The bias capacitors take about 2950 um2 of MIM with the ring loads; the whole cell would be 8000 to 9500 um2 against 10000.
+     - minor
+     - The core is 5641 um2. The area row waits for the whole cell.
+     - The area row, not yet covered.
+   * - B10
+     - The tail faults must halve only the current-setting device of the load replica's sink, not its cascode, booster, the ``itail`` diode, the ``vcn`` copy or the preset's detector.
+     - minor
+     - ``badringsizer/tailfault.py`` picks exactly the ring and half-replica tails and ``MSI``.
+     - ``tests/test_tailfault.py``; the fault entries come with the whole cell.
+
+Checked by the reviewer and no fault: replica_feedback_open still fails pushing (``va`` rails high, ``vbp`` settles at 0.10 to 0.26 V and the frequency stops following ``vctrl``); quad_cap_doubled is unaffected; the two loops form a cascade, ``vtn`` never feeds back into the swing loop. Not checked: OTA poles, the current loop at low ``itail`` (since measured, B2), extraction.
+

@@ -1,18 +1,31 @@
 Ring core
 =========
 
-The ring core is the first part of the 528 MHz VCO that is drawn, laid out and judged by ``signoff``. It holds the four delay cells, the half-scaled replica with its OTA, the swing reference, the bias from ``ibias`` and the cascoded tail mirror. The V-to-I converter, the band DAC and the CML-to-CMOS converters of the full ``ring_vco`` cell come later, so the core takes its tail reference as a current into the pin ``itail``.
+The ring core holds the four delay cells of the 528 MHz VCO and the two-loop replica bias that sets their loads and tails. It is drawn, laid out and judged by ``signoff`` as the cell ``ring_core``. The V-to-I converter, the band DAC and the CML-to-CMOS converters of the full ``ring_vco`` cell come later, so the core takes its reference as a current into the pin ``itail``.
 
 Circuit
 -------
 
-Each delay cell is an NMOS input pair with PMOS triode loads on ``vbp``, a cascoded NMOS tail and one MIM capacitor from each output to ``vss``. Cell 1 takes its inputs crossed from cell 4, which closes the ring with one inversion.
+Each delay cell is an NMOS input pair with PMOS triode loads on ``vbp``, a cascoded NMOS tail (gates ``vcn`` and ``vtn``) and one MIM capacitor from each output to ``vss``. Cell 1 takes its inputs crossed from cell 4, which closes the ring with one inversion. The schematic is ``xschem/ring_core.sch`` and the layout script ``layout/ring_core.py``.
 
-The replica is half of one cell with its input held at ``vdd``, so its single load carries the whole (halved) tail current. A folded-cascode OTA with an NMOS input pair compares the replica output ``rep`` with ``vsref`` and drives ``vbp``. The compensation capacitor ``CC`` ties ``vbp`` to ``vdd``. We chose a folded cascode over a five-transistor OTA because ``vbp`` must reach about 0.25 V at 1.1 V, below the floor of a simple OTA whose inputs sit near 0.8 V.
+Two loops set the bias, as the plan has them:
 
-``vsref`` is the drop of a cascoded copy of ``ibias`` across four series rppd segments hanging from ``vdd``. The ``ibias`` pin sinks 20 uA through a wide-swing cascoded PMOS mirror, which also feeds the NMOS bias ``vnb`` (through a cascoded diode, so the swing-reference sink sees the same drain voltage as its reference) and the cascode bias ``vcb``.
+- The swing loop. A load replica ``MLR``, one half-size ring load on ``vbp``, carries two times ``itail`` from the sink ``MSI``. OTA A compares its drain ``lrep`` with ``vsref`` and sets ``vbp``, so every load drops the swing reference at that current.
+- The current loop. The half replica (``MR1`` with its gate at ``vdd``, the load ``MR3`` on ``vbp``, the tail stack ``MR5``/``MR6``) drops the same swing when its tail carries what a load passes there. OTA B compares its output ``rep`` with ``vsref`` and drives ``vtn``, the tail gate of the replica and of all four ring tails.
 
-The tail mirror is fed from ``itail`` at a ratio of 1 to 4. The pin is the cascode gate, and an rppd between it and the tail gate ``vtn`` sets the tail's drain voltage. The resistor drop is the cascode's larger Vgs (L = 0.2 um against 0.3 um for the tail) plus the tail's Vdsat and 80 mV for body effect.
+Both OTAs are NMOS-input folded cascodes with 5 uA in each input device. OTA A drives ``vbp`` through a second stage: its output ``va`` is the gate of ``MNPD`` (8 um / 2 um), whose drain is ``vbp``, and the diode ``MPD`` (1.2 um / 0.13 um, about 60 uA) closes the stage to ``vdd``. With OTA A on ``vbp`` itself, ``vbp`` moves with ``vdd`` and the finite output resistance of the OTA's NMOS side gave an offset that drifted 1 to 10 mV over 1.1 to 1.3 V, worth 2 to 5 %/V of pushing. On ``va``, which is referred to ``vss``, the drift is below 0.1 mV.
+
+The currents that set the swing come from long devices (L = 2 um) under regulated cascodes: the sink ``MSI`` and the ``itail`` diode ``MLI``, the swing reference's sink ``MNS`` and its diode ``MNB``. A one-transistor booster (``MBS``, ``MBL``, ``MBW``, ``MBN``, each at 2.5 uA) holds the source of each cascode at its own Vgs. Long devices in this kit change their current by about 28 %/V of drain voltage, and plain cascodes left the sinks moving by 5 %/V.
+
+``vsref`` is the drop of the 20 uA copy of ``ibias`` across four rppd segments from ``vdd``. The tail cascode gate ``vcn`` comes from its own branch: a copy of ``itail`` (``MXI``), turned by a cascoded PMOS mirror, flows into two rppd segments and a quarter of one cell's tail stack, so ``vcn`` sits above a tail gate by the cascode's larger Vgs plus a tail Vdsat and 80 mV.
+
+Compensation:
+
+- ``CA`` (1.7 pF, ``va`` to ``vss``) and ``CT`` (1.7 pF, ``vtn`` to ``vss``) set each loop's dominant pole. Each has an rppd in series (``RZA`` 1.8 kohm, ``RZB`` 1.7 kohm), a zero near its crossing. Without the zeros both loops rang at -40 C, where the OTAs' gm is highest.
+- ``CC`` (160 fF, ``vbp`` to ``vdd``) makes ``vbp`` follow a fast supply step at once, where the diode alone lags by about 1 ns.
+- ``CB`` (400 fF, ``vcn`` to ``vss``) holds ``vcn`` against the coupling of a supply step on the ring's common sources through the cascodes' gates.
+
+Start-up: ``vcp`` (the PMOS cascode bias) and ``vnb`` (the NMOS bias from ``ibias``) need each other, so ``MSU1`` to ``MSU3`` hold ``vcp`` low until ``vnb`` is within about 90 mV of its final value. Two presets pull ``va`` and ``vtn`` up from 0 V at power-up: each has a detector (``MDA``, half of ``MNPD``; ``MDB``, a twelfth of a ring tail) against a 1.25 uA pull-up, and an NMOS follower that lets go once the detector conducts.
 
 .. list-table:: Ports of ``ring_core``
    :header-rows: 1
@@ -28,154 +41,470 @@ The tail mirror is fed from ``itail`` at a ratio of 1 to 4. The pin is the casco
      - 20 uA sunk by the chip bias generator
    * - itail
      - input
-     - tail reference, 37.5 uA for 150 uA in each ring tail
+     - reference current, about 38 uA for 528 MHz at tt (150 uA in each ring tail)
    * - o1p to o4n
      - output
      - the eight ring nodes; I is cell 1, Q is cell 3
 
+The layout also labels ``vbp``, ``vtn``, ``vcn``, ``rep``, ``lrep``, ``vsref`` and ``va`` in the top cell, where the testbenches probe them.
+
+.. figure:: img/ring_core_layout.png
+
+   The ring core as built by ``layout/ring_core.py``: the four cells two by two (X1 X2 over X4 X3) on the left, with the ring wires in the column between them, and the bias block on the right under ``CT``, ``CA``, ``CB`` and ``CC``. Made by ``klayout -zz -r tools/layout_view.py -rd gds=build/gds/ring_core.gds -rd png=doc/img/ring_core_layout.png``.
+
+The cell is 108.2 um x 52.4 um (5641 um2 in ``signoff run signoff/ring_vco.toml``), against 3074 um2 for the single-loop core. The four bias capacitors set the size of the bias block.
+
 Sizing
 ------
 
-``python -m badringsizer size`` writes ``design/ring_vco.json`` from a hand sizing on an EKV model of the kit's devices. The model constants (threshold, slope factor and specific current per square, at each corner and temperature, for three lengths) are fitted to ngspice sweeps by ``tools/fit_hand_model.py``, which generated ``badringsizer/handmodel_data.py``. The gm/ID tables (see *Sizer data*) will replace them.
+``python -m badringsizer size`` writes ``design/ring_vco.json`` from a hand sizing on an EKV model of the kit's devices (fitted by ``tools/fit_hand_model.py``). The delay cell follows these steps:
 
-The sizing follows these steps:
+- The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw), with k = 0.50 taken from a schematic run.
+- The tail and its cascode are sized for a Vdsat of 0.12 V at tt and 27 C, and the input pair is widened until the crossing keeps 0.1 V above both at 1.1 V, ss and -40 C, with the pair's body effect.
+- The loads carry the full tail current at 0.4 V with ``vbp`` at 0.42 V, and the MIM takes what is left of C after the devices and 34 fF of layout capacitance.
 
-- The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw).
-- The tail and its cascode are sized for a Vdsat (taken as 2 ID / gm) of 0.12 V at tt and 27 C. The input pair starts at an inversion coefficient of 0.75 and is widened until the crossing keeps 0.1 V above the two Vdsat at 1.1 V, ss, -40 C and a swing of 0.435 V. The pair's source is its body bias, so the hand model adds a fitted body-effect shift and the sizer solves for the source voltage.
-- The loads are sized for the full tail current at a drop of 0.4 V with ``vbp`` at 0.42 V, which keeps ``vbp`` above the OTA's floor at ss and -40 C.
-- The MIM capacitor takes what is left of C after the input gate of the next cell, the drains and 28 fF of layout capacitance.
-- The replica halves every device of a cell, and the tail mirror input is a quarter of a cell's tail stack, finger for finger.
+The layout share is calibrated on extractions. With the two-loop bias and wire resistance, the core ran at 510.9 MHz with 97.3 fF of MIM and 37.5 uA into ``itail``, which gives 34 fF a node. The MIM is now 7.8 um square (92.5 fF).
 
-The delay constant k is not ln 2 here. A first schematic probe of the core (a deck not kept in the repository; tt, 27 C, 150 uA a tail, 0.39 V of replica swing) ran at 681 MHz with 139 fF a node, which gives k = 0.50, and the sizer carries that value. The ring does not reach the replica swing, as the next section shows, and this is why k falls below ln 2.
+``badringsizer/replica.py`` sizes the bias network. Most sizes are choices recorded in the code with their reason. The cascode-bias resistors follow from the drop above, and the supply current of the core follows from the mirror ratios: 1.045 mA at tt, of which the ring takes 0.6 mA, the half replica and the load replica 0.15 mA, the cascode-bias branch and the ``itail`` input 0.11 mA, and the OTAs, boosters, output stage and bias chain 0.18 mA.
 
-The layout adds capacitance that the device count does not show. We took it from two extractions of the core at tt and 27 C with 37.5 uA into ``itail`` (``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice``): 460 MHz with 145.6 fF of MIM and 503.5 MHz with 120.2 fF. The sizer now counts 39 fF a node beyond the devices, and the third extraction, with 112.3 fF of MIM, ran at 529 MHz. The input pair has since doubled for headroom. With it and 85.6 fF of MIM the core ran at 563.2 MHz, which gives 28 fF a node, and with the MIM resized to 97.3 fF it ran at 530.3 MHz against 528.5 MHz predicted.
-
-.. list-table:: Sizes and predictions (``design/ring_vco.json``)
+.. list-table:: Sizes (``design/ring_vco.json``)
    :header-rows: 1
 
-   * - quantity
-     - value
-   * - input pair
-     - 30 um / 0.13 um, 4 fingers
-   * - loads
-     - 3.5 um / 0.13 um, 2 fingers
+   * - device
+     - size
+   * - input pair, loads
+     - 30 um / 0.13 um (4 fingers), 3.5 um / 0.13 um (2 fingers)
    * - cascode and tail
      - 43.6 um / 0.2 um and 50.8 um / 0.3 um, 8 fingers each
    * - load capacitor
-     - 8.0 um x 8.0 um, 97.3 fF
-   * - compensation
-     - 20.5 um x 20.5 um, 634 fF
-   * - predicted frequency at 37.5 uA into ``itail``
-     - 528.5 MHz (extracted: 530.3 MHz)
-   * - headroom at the crossing (1.1 V, ss, -40 C)
-     - 0.134 V above the two Vdsat by the hand model, against 0.1 V required; 0.106 V in the crossing testbench
-
-Findings of the first runs
---------------------------
-
-The ring does not switch fully. With triode loads and 0.4 V of swing, the gain of a cell at the crossing is bounded by about (gm/ID) (Vsw / 2), near 3 even in weak inversion. With this gain the four-stage ring runs close to its linear regime and reaches only about half of the replica swing. In probe decks that are not kept in the repository (schematic, tt, 27 C, 40 ns each), input pairs of 10, 20, 40, 60 and 80 um all swung 0.20 to 0.25 V against 0.40 V in the replica. Lowering ``vbp`` to make the loads more linear raised the swing only to 0.26 V. A cross-coupled NMOS pair on a third of the tail current reached 0.32 V, at 40 % more current. The ``core`` testbench reproduces the short swing on the extracted core at every corner (see Results after extraction). The delay still follows the replica, because the load resistance is Vsw / Itail in both regimes, and the frequency still scales with the tail current. We keep the planned cell and track the swing with the stretch rows ``core_swing`` and ``core_swing_ratio``.
-
-The core pushes about 5 %/V even with an ideal ``itail``. ``python -m badringsizer pushing --netlist build/signoff/ring_vco/netlists/ring_core.spice --itail 38e-6`` runs the extracted core at tt and 27 C with ``itail`` held fixed at 1.1, 1.2 and 1.3 V: 525.5, 528.4 and 531.0 MHz, which is +5.6 %/V from 1.1 to 1.2 V and +4.9 %/V from 1.2 to 1.3 V. The schematic core (the same command with its default netlist) gives +5.7 and +5.1 %/V. Most of it comes from the tail stack. The common source follows ``vdd`` at the crossing, and the cascode passes about a twentieth of that to the tail's drain, where a device at Vds = 0.25 V still moves its current by about 1 % per 10 mV. The rest comes from the input pair's gate capacitance, which moves with the common mode.
-
-In probe decks that are not kept in the repository (schematic, tt, 27 C), a cascode of L = 0.2 um instead of 0.13 um brought the ring from 5 to 3.5 %/V with a 15 um input pair, and a swing reference built from the tail's own unit devices, so that the swing tracks the replica's current, gained less than 1 %/V and was not kept. The plan's budget of 1 %/V for each path is not met, and the locked pushing row waits for the V-to-I converter and the tune testbench.
+     - 7.8 um x 7.8 um, 92.5 fF
+   * - half replica, load replica
+     - half of one cell's devices; ``MLR`` equals ``MR3``
+   * - sinks and diodes
+     - ``MSI`` 12 um / 2 um, ``MLI`` 6 um / 2 um, ``MNS`` and ``MNB`` 4 um / 2 um
+   * - OTA inputs
+     - 1 um / 0.5 um
+   * - ``CA``, ``CT``; ``CB``; ``CC``
+     - 34 um square; 16 um; 10 um
 
 Testbench ``core``
 ------------------
 
-``benches/core.sp`` runs the extracted ring core with 20 uA from ``ibias`` and 37.5 uA into ``itail``, kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns, and measures the frequency over five periods after 18 ns. It then scales ``itail`` by 528 MHz over that frequency, runs again, takes one secant step from the two runs and runs a third time, 90 ns in all. It prints:
+``benches/core.sp`` runs the extracted core (wire resistance included) with 20 uA from ``ibias`` and kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns. A first 20 ns run at 37.5 uA gives the frequency, and ``itail`` is scaled by (528 MHz / f)^1.3, the law measured on the schematic core (frequency as ``itail`` to the power 0.76). Three more runs use that ``itail``: 34 ns at 1.2 V with a 50 mV, 100 ps step of ``vdd`` at 20 ns, and 20 ns each at 1.1 V and 1.3 V. Each run starts from its own operating point, so the pushing windows see no leftover of a supply step. The deck writes the waveforms, and ``python3 -m badringsizer.corebench`` prints the figures:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - measured as
-   * - f_mhz
-     - five periods of the differential crossing of cell 1 after 18 ns, third run
-   * - swing_v
-     - peak-to-peak of ``o1p`` from 20 to 30 ns
-   * - swing_ratio
-     - swing_v over ``vdd`` less the mean of ``rep``
+   * - f_mhz, f_low_mhz, f_high_mhz
+     - whole periods of the differential crossing of cell 1 from 8 to 20 ns, at 1.2, 1.1 and 1.3 V
+   * - pushing_pct_per_v
+     - printed twice: (f(1.2) - f(1.1)) and (f(1.3) - f(1.2)), over f(1.2) and 0.1 V, signed
+   * - swing_v, swing_ratio
+     - peak-to-peak of ``o1p`` from 12 to 20 ns, and that over ``vdd`` less ``rep``
    * - idd_ma
-     - mean current from the supply from 20 to 30 ns, which carries ``ibias`` and ``itail`` too
+     - mean current from the supply over whole periods, ``ibias`` and ``itail`` included
    * - t_start_ns
-     - from the kick to the first time the differential swing of cell 1 reaches 90 % of its settled peak
-   * - itail_ua
-     - the corrected tail reference
+     - from the kick to 90 % of the settled differential peak
+   * - settle_swing_ns, settle_current_ns
+     - time after the step until the loop error (``lrep - vsref``, ``rep - vsref``), averaged over one ring period, stays within 1 mV of its value at the end of the window (1 mV is 0.25 % of the swing reference, about 0.25 % of frequency)
+   * - overshoot_swing_pct, overshoot_current_pct
+     - the excursion past that value on the side opposite to the first and largest one, as a share of it
+   * - tau_swing_ns, tau_current_ns
+     - time constant of a fit to the first fall of each error from 80 % to 20 % of its peak
 
-Results after extraction
-------------------------
+A loop whose error has not settled by the end of its window prints neither settling figure, so its rows fail as not measured while the other figures still count.
 
-``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on ``delay_cell`` (344 um2) and ``ring_core`` (3074 um2, about 60 um x 51 um).
-
-.. figure:: img/ring_core_layout.png
-
-   The ring core as built by ``layout/ring_core.py``: the four cells two by two (X1 X2 over X4 X3) with the ring wires in the column between them, and the bias, replica and OTA on the right under the compensation capacitor. Made by ``klayout -zz -r tools/layout_view.py -rd gds=build/gds/ring_core.gds -rd png=doc/img/ring_core_layout.png``.
-
-Each cell of the ring is the half turn of its diagonal partner, so the wire that closes the ring (X4 to X1) is the image of the wire from X2 to X3.
+The project rows on this testbench run at all five corners and -40, 27 and 85 C:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - row
+     - limit
+     - kind
+   * - core_pushing
+     - magnitude at most 2 %/V (the plan's budget for the core)
+     - binding
+   * - core_pushing_stretch
+     - magnitude at most 0.5 %/V
+     - stretch
+   * - swing_loop_settling, current_loop_settling
+     - at most 10 ns
+     - binding
+   * - swing_loop_overshoot, current_loop_overshoot
+     - at most 10 %
+     - binding
+   * - core_frequency, core_swing, core_swing_ratio, core_current, core_start, core_itail
+     - as before
+     - stretch
+
+Results after extraction
+------------------------
+
+``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on all five cells. The table below is the core testbench of that run at 15 points, made by ``python -m badringsizer.datasheet`` from the run's folders.
+
+.. list-table:: Core testbench, extracted core with wire resistance
+   :header-rows: 1
+
+   * - point
      - f (MHz)
      - itail (uA)
-     - swing (V)
-     - swing ratio
      - current (mA)
-     - start (ns)
-   * - tt
-     - 528.0
-     - 38.0
-     - 0.203
-     - 0.510
-     - 0.846
-     - 3.45
-   * - ss
+     - pushing (%/V)
+     - swing loop (ns / %)
+     - current loop (ns / %)
+   * - tt -40 C
+     - 528.5
+     - 36.5
+     - 0.992
+     - 0.56 / 0.65
+     - 7.53 / 6.0
+     - 8.13 / 10.8
+   * - tt 27 C
+     - 527.9
+     - 37.9
+     - 1.024
+     - 1.66 / 1.67
+     - 5.29 / 0.6
+     - 6.37 / 0.2
+   * - tt 85 C
+     - 527.5
+     - 39.3
+     - 1.057
+     - 2.65 / 2.50
+     - 8.77 / 1.7
+     - 8.45 / 1.0
+   * - ss -40 C
+     - 528.3
+     - 40.9
+     - 1.071
+     - -0.30 / -0.09
+     - 7.95 / 3.0
+     - 8.27 / 16.5
+   * - ss 27 C
+     - 528.5
+     - 42.0
+     - 1.113
+     - 1.03 / 1.03
+     - 9.57 / 1.1
+     - 9.21 / 0.3
+   * - ss 85 C
+     - 525.9
+     - 43.7
+     - 1.153
+     - 3.11 / 1.99
+     - 10.99 / 3.2
+     - 6.89 / 2.2
+   * - ff -40 C
+     - 528.5
+     - 32.4
+     - 0.899
+     - 0.98 / 1.01
+     - 6.89 / 10.9
+     - 6.51 / 12.4
+   * - ff 27 C
+     - 527.6
+     - 33.5
+     - 0.923
+     - 2.04 / 1.96
+     - 4.81 / 0.2
+     - 6.15 / 0.8
+   * - ff 85 C
+     - 527.0
+     - 34.6
+     - 0.951
+     - 2.85 / 2.74
+     - 8.91 / 1.3
+     - 8.61 / 0.2
+   * - sf -40 C
+     - 528.5
+     - 35.8
+     - 0.977
+     - 0.25 / 0.44
+     - 7.97 / 8.9
+     - 8.59 / 12.3
+   * - sf 27 C
+     - 528.1
+     - 37.2
+     - 1.010
+     - 1.44 / 1.48
+     - 4.87 / 0.4
+     - 6.25 / 0.2
+   * - sf 85 C
+     - 527.7
+     - 38.6
+     - 1.041
+     - 2.39 / 2.27
+     - 8.01 / 1.3
+     - 8.19 / 0.7
+   * - fs -40 C
+     - 528.2
+     - 36.9
+     - 1.001
+     - 0.65 / 0.69
+     - 8.09 / 6.3
+     - 8.59 / 12.6
+   * - fs 27 C
      - 527.8
-     - 42.6
-     - 0.228
-     - 0.524
-     - 0.928
-     - 1.64
-   * - ff
-     - 527.8
-     - 32.9
-     - 0.175
-     - 0.485
-     - 0.756
-     - 3.50
-   * - sf
-     - 528.0
-     - 37.4
-     - 0.201
-     - 0.505
-     - 0.832
-     - 1.73
-   * - fs
-     - 528.0
      - 38.2
-     - 0.205
-     - 0.513
-     - 0.853
-     - 3.45
+     - 1.031
+     - 1.75 / 1.72
+     - 8.05 / 0.8
+     - 6.41 / 0.2
+   * - fs 85 C
+     - 527.4
+     - 39.6
+     - 1.066
+     - 2.81 / 2.61
+     - 9.59 / 2.3
+     - 8.71 / 1.4
 
-The ss corner needs the most current, because its rppd gives more swing and its MIM more capacitance. The swing rows miss at every corner, as described above.
+What the rows make of it:
+
+- core_pushing: -0.30 to +3.11 %/V. 10 of the 30 slopes exceed 2 %/V, all at 85 C (worst +3.11 %/V at ss) or ff 27 C (+2.04 %/V). The stretch row holds at 4 of 30.
+- Settling: the current loop settles in 6.2 to 9.2 ns at every point. The swing loop settles in 4.8 to 9.6 ns except at ss 85 C (10.99 ns).
+- Overshoot: the swing loop stays under 10 % except at ff -40 C (10.9 %). The current loop exceeds 10 % at the five points at -40 C (10.8 to 16.5 %), where the OTAs' gm is highest.
+- The misses stand in ``signoff/pending`` with these figures.
+
+The core draws 0.90 to 1.15 mA at 528 MHz (1.02 mA at tt and 27 C). The plan's rebuilt budget (R17) gives the core 0.85 mA at tt (0.93 at ss) plus about 120 uA for the load replica and OTA B, 0.97 mA in all, so the drawn core is about 50 uA over it at tt and 0.10 mA at ss and 85 C. With the converters, the V-to-I converter and the DAC, the whole VCO would reach about 1.4 mA at tt and 1.6 mA at ss and 85 C, over the 1.35 mA that the plan holds to (see the review table, finding B1).
+
+Pushing by mechanism
+--------------------
+
+``python -m badringsizer pushing --without-body-effect --corner CORNER --temp T`` runs the schematic core at 37.5 uA into ``itail`` at 1.1, 1.2 and 1.3 V, once as drawn and once with the bodies of the input devices (``M1``, ``M2``, ``MR1``) on their own sources, as an isolated p-well would have them.
+
+.. list-table:: Pushing of the schematic core with and without the input pairs' body effect
+   :header-rows: 1
+
+   * - point
+     - as drawn (%/V)
+     - bodies on sources (%/V)
+     - body effect (%/V)
+   * - ss -40 C
+     - -0.27 / -0.02
+     - -1.59 / -1.33
+     - +1.3
+   * - tt 27 C
+     - +1.76 / +1.77
+     - -0.95 / -0.88
+     - +2.7
+   * - ff 85 C
+     - +3.00 / +2.90
+     - -0.44 / -0.39
+     - +3.4
+
+The body effect is what the two loops leave: +1.3 %/V at ss and -40 C, +3.4 %/V at ff and 85 C. Without it the core would push -1.6 to -0.4 %/V at these points, inside the 2 %/V budget. The schematic core reads a little higher than the extracted one at ff and 85 C (3.00 against 2.85 %/V).
+
+What remains with the bodies on their sources comes from the reference currents, which the DC runs of the development split as follows (schematic, ``itail`` fixed): the load replica's sink moves -0.9 to +0.6 %/V, the swing reference's copy of ``ibias`` +0.7 to +1.5 %/V (the PMOS copy of ``ibias`` sees a drain that does not follow its reference's), and the ring tails run 0.4 to 0.5 %/V ahead of the half replica. OTA A's offset now drifts by less than 0.1 mV over 1.1 to 1.3 V, and OTA B's by less than 0.05 mV. A rising swing reference lowers the frequency, so it partly cancels the body effect.
+
+An isolated p-well for the input pairs was tried on a probe cell (an ``sg13_lv_nmos`` inside an NWell ring over nBuLay, the kit's ``isolbox``). It passes the kit's DRC, signoff's LVS and its extraction, and the bulk stays a net of its own, but the extraction drops the p-well's junction to nBuLay, about 1 fF/um2, which would sit on the pair's common source. A signed-off figure would then leave out about 60 fF a cell, so the isolated well is not used. Putting the junction into the schematic as the kit's ``isolbox`` device makes signoff's LVS fail, because it knows no such device.
+
+Bias loops
+----------
+
+``python -m badringsizer loopgain`` breaks each loop at its OTA's sense input (1 GH from the loop's net, 1 F from an ac source) in a copy of the schematic netlist, and prints the crossing, phase margin and |T| at 10 MHz at every corner, temperature, 1.1 and 1.3 V, and 0.6, 1.0 and 1.5 times the 528 MHz ``itail``:
+
+.. list-table:: Loop gain of the schematic core at 30 points a row (5 corners, 3 temperatures, 1.1 and 1.3 V)
+   :header-rows: 1
+
+   * - loop
+     - itail
+     - crossing (MHz)
+     - least margin
+     - points under 60 degrees
+   * - swing
+     - 0.6 times
+     - 53 to 177
+     - 42.7 degrees at ss -40 C, 1.3 V
+     - 9 of 30
+   * - swing
+     - 1.0 times
+     - 16 to 143
+     - 76.1 degrees at ss -40 C, 1.3 V
+     - none
+   * - swing
+     - 1.5 times
+     - 2.5 to 55
+     - 93.0 degrees at ff 85 C, 1.1 V
+     - none
+   * - current
+     - 0.6 times
+     - 113 to 250
+     - 39.2 degrees at ss -40 C, 1.3 V
+     - 20 of 30
+   * - current
+     - 1.0 times
+     - 85 to 262
+     - 45.6 degrees at ss -40 C, 1.3 V
+     - 8 of 30
+   * - current
+     - 1.5 times
+     - 53 to 230
+     - 64.5 degrees at ss -40 C, 1.3 V
+     - none
+
+The plan asks for 60 degrees in each loop. At the 528 MHz current the swing loop keeps 76 degrees or more, but the current loop falls under 60 degrees at 8 of the 30 points, all at -40 C, which matches the overshoot the settling runs show there. The command ends with 1 while any margin is under 60 degrees. At 0.6 times the current, the bottom of the tuning window, the load replica sits closer to saturation, its gain rises, and both margins fall below 60 degrees at -40 C. At 1.5 times the swing loop slows to a few MHz at ff and 85 C. This is the review's finding B2, which the tune testbench must cover at the window's ends.
+
+``python -m badringsizer loops`` gives the hand estimate of each loop on the gm/ID tables: OTA A's gm times the output stage (gm of ``MNPD`` over gm of ``MPD``) times the load replica's gm over its gds, into ``CA``; and OTA B's gm times the half replica's tail gm and the load's output resistance, into ``CT`` and the gates on ``vtn``. At tt and 27 C it gives 63.7 and 102 MHz, so |T(10 MHz)| of 16.1 and 20.2 dB, against 11 and 18 dB in the ac run; the hand model leaves out every loss and reads high. The time constants of the settling runs (1.2 ns for the swing loop, 3.3 ns for the current loop at tt and 27 C) do not follow the single-pole estimate (2.5 and 1.6 ns), because the zeros in series with ``CA`` and ``CT`` shape the response. ``tests/test_replica.py`` holds the 10 MHz gain to the ac run and keeps the time-constant comparison as a listed miss.
+
+``python -m badringsizer presets`` sweeps the operating point at all five corners, three temperatures, 1.1 and 1.3 V and 0.3 to 1.6 times the 528 MHz ``itail``, and prints the largest current through either preset's follower: 0.01 nA, against a limit of 10 nA. With detectors a quarter this size (a first cut) the ``va`` preset sourced 9.9 uA at 0.3 times the current, which the review found (B3) and ``tests/test_presets.py`` now checks at ff and 85 C.
+
+Start-up from a supply ramp
+---------------------------
+
+``python -m badringsizer ramp --corner CORNER --temp T --png FILE`` runs the extracted core from a 2 ns ramp of ``vdd`` with 37.5 uA into ``itail``, for 100 ns with the kick at 80 ns, and prints when each loop error stays inside 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - swing loop inside 5 mV
+     - current loop inside 5 mV
+     - ring
+   * - ss -40 C
+     - 91 ns
+     - 87 ns
+     - starts by itself at about 30 ns, full swing by 80 ns
+   * - ff 85 C
+     - 62 ns
+     - 65 ns
+     - 90 % of its swing 1.5 ns after the kick
+
+.. figure:: img/ring_core_ramp_ss_m40.png
+
+   Both loop errors and the ring from the supply ramp at ss and -40 C, extracted core. Made by ``python -m badringsizer ramp --corner ss --temp -40 --png doc/img/ring_core_ramp_ss_m40.png``.
+
+Both loops start, with no state in which the bias sticks. They are slow: ``vbp`` has to come down from ``vdd`` through ``MNPD``, whose gate ``va`` the preset leaves well below its final value and OTA A then slews at about 6 mV/ns. The startup row (50 ns, a stretch row of the whole cell) will not be met this way; a faster start is left for the startup testbench.
+
+Headroom at 1.1 V
+-----------------
+
+``python -m badringsizer headroom --corner CORNER --temp T`` runs the schematic core at its balanced operating point at 1.1 V and prints Vds - Vdsat (PSP's ``vdss``) of every transistor. At all 15 points the ring's input pairs and cascodes keep their margin, and the crossing testbench keeps 0.106 V at ss and -40 C (binding row crossing_margin, met). The exceptions, each at its worst point:
+
+- By design in triode: the loads and the load replica (``M3``, ``M4``, ``MR3``, ``MLR``), and the start-up and preset detectors ``MSU2``, ``MDA``, ``MDB``, which hold their nodes low in steady state (down to -0.31 V).
+- The long sinks and diodes at 85 C: ``MLI`` and ``MSI`` -0.12 V, ``MNB`` and ``MNS`` -0.10 V (ff). Each pair sits at the same drain voltage, held by its boosters, so the ratio still holds.
+- The ``vcn`` branch: ``MXI`` -0.19 V (ff 85 C), ``MPX1``/``MPY1`` down to -0.08 V. The branch's current falls at hot corners and with it ``vcn``; the ring tails' Vds - Vdsat then falls to -0.02 V at ff and 85 C.
+- The OTAs: output stage ``MNPD`` -0.09 V (ss 85 C); NMOS cascodes ``MNKA`` to ``MNKD`` down to -0.04 V (ff 85 C); mirrors ``MNMA`` to ``MNMD`` -0.03 V (-40 C); tails ``MNOT``/``MNOU`` -0.05 V (ss 85 C).
+- The bias chain: ``MNV`` -0.13 V, ``MPB1``/``MPN1``/``MPC1`` down to -0.02 V, the boosters' sources ``MPBL``, ``MPBS``, ``MPBN`` down to -0.03 V.
+
+The list comes from a run at all 15 points in the development; the finding F4 of the review table tracks it.
+
+Tail faults under two loops
+---------------------------
+
+``python -m badringsizer tailfault --itail 37.87e-6 43.67e-6`` halves fingers in copies of the extracted core and runs each at 1.2 V with ``itail`` fixed at the clean core's 528 MHz value (37.87 uA at tt and 27 C, 43.67 uA at ss and 85 C, from the core testbench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - fingers halved
+     - tt 27 C
+     - ss 85 C
+   * - clean
+     - none
+     - 528.1 MHz, 1.026 mA
+     - 526.1 MHz, 1.157 mA
+   * - ring and half-replica tails halved
+     - 36
+     - 526.7 MHz, 1.029 mA
+     - 524.7 MHz, 1.161 mA
+   * - the load replica's sink ``MSI`` halved too
+     - 38
+     - 284.3 MHz, 0.592 mA
+     - 291.0 MHz, 0.666 mA
+
+The current loop absorbs the halved tails (0.3 % of frequency), as finding R13 says. Halving the sink as well takes the core to 54 % of its frequency, far out of the band codes' reach, so the faults tail_w_halved_tuning and tail_w_halved_current must halve ``MSI``.
+
+Wire resistance
+---------------
+
+The ring core is extracted with wire resistance (``parasitics = "rc"`` for ``ring_core``); its 1138 wire resistors and 2153 capacitors make it the slowest cell to simulate. ``python -m badringsizer rate NETLIST --step STEP --cell CELL`` runs 20 ns at tt on one thread with 37.5 uA into ``itail``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - print step
+     - s per simulated ns
+     - f (MHz)
+     - current (mA)
+   * - ``ring_core``, wire resistance
+     - 20 ps
+     - 2.67
+     - 524.1
+     - 1.017
+   * - ``ring_core``, wire resistance
+     - 5 ps
+     - 6.95
+     - 524.4
+     - 1.017
+   * - ``ring_core_c``, capacitance only
+     - 20 ps
+     - 0.23
+     - 536.5
+     - 1.033
+   * - ``ring_core_c``, capacitance only
+     - 5 ps
+     - 0.54
+     - 536.7
+     - 1.033
+
+The 20 ps step gives 0.06 % less frequency than 5 ps and the same current, on both netlists, so the testbenches keep 20 ps. The wire resistance lowers the frequency by 2.3 % and the current by 1.5 %. The rates were read while other runs shared the machine's eight cores, so they are upper bounds; the core testbench took 193 s for its 94 ns in the sign-off run (2.1 s/ns).
+
+.. list-table:: Simulated time of the configuration's testbenches (``signoff run signoff/ring_vco.toml``, eight cores)
+   :header-rows: 1
+
+   * - testbench
+     - cell
+     - points
+     - simulated per point
+     - core-minutes
+   * - core
+     - ``ring_core``, wire resistance
+     - 15
+     - 94 ns at about 2.1 s/ns
+     - 49
+   * - pnoise
+     - ``ring_core_c``, capacitance only
+     - 3
+     - 600 ns at about 0.3 s/ns
+     - 9
+   * - converter
+     - ``converter``
+     - 15
+     - 16 ns
+     - under 2
+   * - crossing
+     - ``delay_cell``
+     - 15
+     - dc
+     - under 1
+
+The specification check of that run took 620 s of wall time. ``tests/test_budget.py`` holds every deck to its simulated-ns budget in ``badringsizer/budget.py``.
+
+The noise testbench needs a 564 ns record, which at the resistive rate would exceed its 20-minute limit, so it runs ``ring_core_c``: the same layout under a second name (``python3 layout/ring_core.py build/gds/ring_core_c.gds ring_core_c``, and the netlist with its subcircuit renamed), which signoff extracts with capacitance only.
+
+Findings of the first runs
+--------------------------
+
+The ring does not switch fully. With triode loads and 0.4 V of swing, the gain of a cell at the crossing is bounded by about (gm/ID) (Vsw / 2), near 3 even in weak inversion, so the four-stage ring runs close to its linear regime and reaches about half of the replica swing (0.16 to 0.22 V in the table above). In schematic probes of the first core, input pairs of 10 to 80 um all swung 0.20 to 0.25 V against 0.40 V in the replica, and a cross-coupled NMOS pair on a third of the tail current reached 0.32 V at 40 % more current. The delay still follows the replica, because the load resistance is Vsw / Itail in both regimes. The stretch rows core_swing and core_swing_ratio track it.
+
+The first core, with one replica loop and the tail gate fixed by the ``itail`` mirror, pushed +5.6 and +4.9 %/V at tt with an ideal ``itail`` (extracted), because the replica's tail current followed its drain. The two-loop bias above replaced it.
 
 Testbench ``crossing``
 ----------------------
 
-``benches/crossing.sp`` checks the tail stack of one extracted delay cell at the crossing. Both inputs take the same voltage, the loads get a fixed ``vbp`` of 0.25 V, and a copy of the ring core's mirror input at four times its size (kit devices outside the cell, which ``tests/test_budget.py`` holds to the sizes of ``design/ring_vco.json``) sets 150 uA in the tail. A DC sweep lowers the input common mode, and the figure crossing_margin_v is how far it can fall below vdd - 0.2175 V (the crossing at the worst-case swing) before the tail current drops 2 % below its value there. The binding project row crossing_margin asks for 0.1 V at 1.1 V at all five corners and three temperatures. The worst point is ss at -40 C with 0.106 V, and ff at 85 C has 0.223 V.
-
-The current falls about 1 % for every 100 mV that the common source drops, even well inside saturation. This is the same output conductance that pushes the frequency (see Findings of the first runs).
-
-``python -m badringsizer headroom`` runs the schematic core at its balanced operating point and prints Vds - Vdsat (PSP's ``vdss``) of every transistor. At 1.1 V, ss and -40 C the tail has 0.10 V and the cascode 0.11 V beyond ``vdss``. The loads are triode by design, show as negative and are marked so. Some bias devices leave saturation at the hot and cold extremes, as the design review records.
+``benches/crossing.sp`` checks the tail stack of one extracted delay cell at the crossing. Both inputs take the same voltage, the loads get a fixed ``vbp`` of 0.25 V, and the core's cascode-bias branch at four times its size (kit devices outside the cell, which ``tests/test_budget.py`` holds to the sizes of ``design/ring_vco.json``) sets 150 uA in the tail. A DC sweep lowers the input common mode, and the figure crossing_margin_v is how far it can fall below vdd - 0.2175 V (the crossing at the worst-case swing) before the tail current drops 2 % below its value there. The binding project row crossing_margin asks for 0.1 V at 1.1 V at all 15 points. The worst point is ss at -40 C with 0.106 V.
 
 Testbench ``pnoise``
 --------------------
 
-``benches/pnoise.sp`` gives the locked stretch row phase_noise its figure on the ring core, until the full ``ring_vco`` cell exists. It finds the ``itail`` for 528 MHz with two 18 ns runs and a secant step. It then biases a stand-alone delay cell at the ring's operating point (inputs and shorted outputs at the mean ring voltage, ``vbp`` from the core, tail from a copy of the core's mirror input) and reads the short-circuit noise current difference of its outputs with ``.noise`` at 528 MHz. A floating trnoise source of that density goes across the outputs of each of the four cells, with a 20 ps step and an amplitude of sqrt(S / (2 x 20 ps)). The last run lasts 564 ns, and ``python3 -m badringsizer.pnoise`` takes the period jitter from about 287 periods after 20 ns and prints L(1 MHz) = 10 log10(f0^3 sigma_T^2 / (1 MHz)^2), the white-noise case. It also fits the growth of the accumulated jitter against span (near 0.5 on a log scale, as white noise gives).
+``benches/pnoise.sp`` gives the locked stretch row phase_noise its figure on ``ring_core_c``, until the full ``ring_vco`` cell exists. It finds the ``itail`` for 528 MHz with two 18 ns runs and a secant step. It then biases a stand-alone delay cell at the ring's operating point (inputs and shorted outputs at the mean ring voltage, ``vbp`` from the core, tail from a copy of the core's cascode-bias branch) and reads the short-circuit noise current of its outputs with ``.noise`` at 528 MHz. A floating trnoise source of that density goes across the outputs of each of the four cells, with a 20 ps step and an amplitude of sqrt(S / (2 x 20 ps)). The last run lasts 564 ns, and ``python3 -m badringsizer.pnoise`` takes the period jitter from about 287 periods after 20 ns and prints L(1 MHz) = 10 log10(f0^3 sigma_T^2 / (1 MHz)^2), the white-noise case.
 
-.. list-table:: ``signoff run`` on the extracted core, stretch row phase_noise (at most -90 dBc/Hz)
+.. list-table:: ``signoff run signoff/ring_vco.toml``, stretch row phase_noise (at most -90 dBc/Hz)
    :header-rows: 1
 
    * - corner
@@ -183,51 +512,16 @@ Testbench ``pnoise``
      - rms period jitter (fs)
      - noise density (pA/rtHz)
    * - tt
-     - -92.7
-     - 1917
-     - 4.67
+     - -92.5
+     - 1946
+     - 4.62
    * - ss
-     - -92.7
-     - 1904
-     - 4.87
+     - -93.0
+     - 1840
+     - 4.81
    * - ff
-     - -91.2
-     - 2265
-     - 4.50
+     - -90.3
+     - 2506
+     - 4.47
 
-The margin is 1 to 3 dB and the figure is a score, not a gate: trnoise does not repeat under ``signoff``, and two runs at tt moved by 0.25 dB, close to the 0.36 dB expected from about 290 periods. Two later whole runs of ``.ci/run`` gave -93.6 to -90.8 and -92.6 to -90.1 dBc/Hz, with ff the worst each time, so at ff the row can miss on a later draw. Flicker noise and the tail's noise are left out. The cell's flicker corner is near 10 MHz, so the real L(1 MHz) is likely worse. A hand estimate, 4kT gamma gm of the pair (gamma = 2/3) and of the triode loads, gives 3.8 pA/rtHz a cell, 1.9 dB under the 4.67 pA/rtHz that ``.noise`` reads at tt. The loads give 55 % of the noise, twice the hand value, and the pair's induced gate noise adds 12 %.
-
-Simulation rate
----------------
-
-``python -m badringsizer rate build/signoff/ring_vco/netlists/ring_core.spice`` runs the extracted core (165 transistors after finger splitting, 405 capacitors) for 20 ns at tt on one thread. It took 0.79 to 1.03 s per simulated ns on this machine, while other jobs shared the cores. We take 1 s/ns for the extracted core in place of the 0.5 s/ns of the plan. The full VCO adds the converters, the V-to-I converter and the DAC, and will run slower. At 1 s/ns the planned testbenches need:
-
-.. list-table::
-   :header-rows: 1
-
-   * - testbench
-     - points
-     - simulated per point
-     - core-minutes at 1 s/ns
-   * - core
-     - 5
-     - 90 ns
-     - 7.5
-   * - tune
-     - 15
-     - 200 ns
-     - 50
-   * - iq
-     - 40 samples
-     - 30 ns
-     - 20
-   * - startup
-     - 15
-     - 40 ns
-     - 10
-   * - pnoise (built, on the ring core)
-     - 3
-     - 600 ns
-     - 30
-
-That is about 120 core-minutes for the VCO before faults, twice the plan's figure, so the VCO alone fills the 60 minutes of CI on two cores. ``tests/test_budget.py`` holds every deck under ``benches/`` to its budget in ``badringsizer/budget.py``.
+The figure is a score, not a gate: trnoise does not repeat under ``signoff``, and earlier whole runs moved by up to 1 dB at ff, which is the worst each time. Only the delay cells' own noise is injected. The bias network's noise (OTA A, the swing reference and its current copy) reaches the frequency through the loads and is left out; the review estimates it near -90 dBc/Hz at 1 MHz on its own (finding B4). Flicker noise is left out too.

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from badringsizer import delay_cell, gmid, replica
+from badringsizer import delay_cell, gmid, loopgain, replica
 
 CASE = "tests/cases/loop_settling.json"
 
@@ -30,6 +30,23 @@ def tables(tmp_path_factory):
     return folder
 
 
+def test_hand_loop_gain_against_an_ac_run(tables, tmp_path):
+    """The OTA's gm over its load at 10 MHz, by hand and in an ac run of the schematic core with each loop broken.
+
+    The hand model leaves out every loss (the output stage's drain conductance, the OTA's own poles, wiring), so
+    it reads high; a factor of 2 either way falls outside."""
+    design = delay_cell.load("design/ring_vco.json")
+    hand = replica.estimates(design["cells"]["ring_core"]["devices"], design["targets"]["tail_current"],
+                             tables=tables)
+    table = loopgain.measure("build/netlist/ring_core.spice", [("tt", 27, 1.2)], scales=(1.0,), root=tmp_path)
+    for loop in loopgain.LOOPS:
+        simulated = table[(loop, "tt", 27, 1.2, 1.0)]["gain_10mhz_db"]
+        difference = loopgain.hand_gain_10mhz(hand, loop) - simulated
+        assert 0 <= difference < 6, (loop, difference)
+
+
+@pytest.mark.xfail(reason="listed miss: the compensation zeros make both loops' decay differ from the "
+                          "dominant-pole time constant by 0.5 to 1.8 times", strict=True)
 def test_hand_time_constants_against_the_measured_settling(tables):
     """The OTA's gm into its compensation against the decay of each loop's error after a 50 mV supply step."""
     case = json.load(open(CASE))

@@ -1,0 +1,129 @@
+"""Tables of the figures that a sign-off run printed at each point, for the notes under doc/."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+RUN = Path("build/signoff/ring_vco")
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+POINT = re.compile(r"^(tt|ss|ff|sf|fs)(?:_temp_(-?\d+)(?:\.0)?)?(?:_vdd_[0-9.]+)?$")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def parse(text, source):
+    """Every 'name = value' line; a name printed twice keeps both values in order."""
+    figures = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise DatasheetError(f"{source}: {name} = {value} is not a number") from None
+        figures.setdefault(name, []).append(number)
+    return figures
+
+
+def collect(bench, run=RUN):
+    """{(corner, temp): {name: [values]}} from the run folders of one bench, deck and post outputs together."""
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing; run 'make signoff' to make it")
+    points = {}
+    for entry in sorted(folder.iterdir()):
+        match = POINT.match(entry.name)
+        if not match:
+            continue
+        figures = {}
+        for log in ("run.log", "post.log"):
+            path = entry / log
+            if path.is_file():
+                for name, values in parse(path.read_text(errors="replace"), path).items():
+                    figures.setdefault(name, []).extend(values)
+        points[(match.group(1), int(match.group(2)) if match.group(2) else 27)] = figures
+    if not points:
+        raise DatasheetError(f"{folder} holds no run of a corner")
+    return points
+
+
+def worst(points, name, limit_min=None, limit_max=None):
+    """The value farthest past or nearest to a limit, with its point, and its margin (negative past the limit).
+
+    With both limits the margin is the smaller distance; with one, the distance to it; with none, the largest
+    magnitude is picked and the margin is None."""
+    candidates = []
+    for point, figures in points.items():
+        for value in figures.get(name, []):
+            if limit_min is None and limit_max is None:
+                candidates.append((-abs(value), point, value, None))
+                continue
+            margins = []
+            if limit_min is not None:
+                margins.append(value - limit_min)
+            if limit_max is not None:
+                margins.append(limit_max - value)
+            margin = min(margins)
+            candidates.append((margin, point, value, margin))
+    if not candidates:
+        raise DatasheetError(f"no point printed {name}")
+    _, point, value, margin = min(candidates, key=lambda item: item[0])
+    return point, value, margin
+
+
+def row_limits(row, limits_paths):
+    for path in limits_paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if spec["name"] == row:
+                return spec.get("min"), spec.get("max"), spec["figure"].split(".", 1)[1]
+    raise DatasheetError(f"no row {row} in {', '.join(map(str, limits_paths))}")
+
+
+def table(points, columns, title):
+    """An RST list-table, one row a point in corner and temperature order."""
+    order = sorted(points, key=lambda p: (CORNERS.index(p[0]) if p[0] in CORNERS else 9, p[1]))
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "", "   * - point"]
+    lines += [f"     - {heading}" for heading, _, _ in columns]
+    for point in order:
+        lines.append(f"   * - {point[0]} {point[1]} C")
+        for _, name, digits in columns:
+            values = points[point].get(name)
+            text = " / ".join(f"{v:.{digits}f}" for v in values) if values else "not printed"
+            lines.append(f"     - {text}")
+    return "\n".join(lines) + "\n"
+
+
+CORE_COLUMNS = [
+    ("f (MHz)", "f_mhz", 1), ("itail (uA)", "itail_ua", 1), ("current (mA)", "idd_ma", 3),
+    ("pushing 1.1-1.2 / 1.2-1.3 V (%/V)", "pushing_pct_per_v", 2),
+    ("swing loop settling (ns)", "settle_swing_ns", 2), ("swing loop overshoot (%)", "overshoot_swing_pct", 1),
+    ("current loop settling (ns)", "settle_current_ns", 2), ("current loop overshoot (%)", "overshoot_current_pct", 1),
+]
+CORE_ROWS = ("core_pushing", "swing_loop_settling", "swing_loop_overshoot", "current_loop_settling",
+             "current_loop_overshoot", "core_current")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m badringsizer.datasheet")
+    parser.add_argument("--run", default=str(RUN))
+    parser.add_argument("--limits", nargs="+", default=["signoff/ring_vco.toml"])
+    args = parser.parse_args(argv)
+    try:
+        points = collect("core", args.run)
+        print(table(points, CORE_COLUMNS, f"Core bench at {len(points)} points"))
+        for row in CORE_ROWS:
+            low, high, name = row_limits(row, args.limits)
+            (corner, temp), value, margin = worst(points, name, low, high)
+            past = "" if margin is None or margin >= 0 else " (past the limit)"
+            print(f"{row}: worst {value:.4g} at {corner} {temp} C, margin {margin:+.3g}{past}")
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 badringsizer sizes the 528 MHz reference loop of a band-group-1 UWB local-oscillator chain and proves every sized block in the IHP SG13G2 kit at 1.2 V. The loop is an integer-N PLL around a four-stage differential ring VCO. The sizer is a Python package that writes device sizes to `design/NAME.json`, and the schematics and layouts are built from that file. Sign-off is judged by the `signoff` command, not by checks of our own.
 
-So far we have the delay cell, the ring core and the CML-to-CMOS converter with its dummy (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, the `core`, `crossing`, `pnoise` and `converter` testbenches on the extracted cells, and the sizer's own device data (gm/ID tables and Pelgrom coefficients). Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`.
+So far we have the delay cell, the ring core with its two-loop replica bias and the CML-to-CMOS converter with its dummy (schematic, layout, DRC, LVS and extraction), a first hand sizing in code, the `core`, `crossing`, `pnoise` and `converter` testbenches on the extracted cells, and the sizer's own device data (gm/ID tables and Pelgrom coefficients). Everything else of the VCO, the charge pump and the closed loop is listed under `unbuilt:` in `signoff/pending`, with the rows the ring core misses.
 
 ## Tools
 
@@ -33,9 +33,18 @@ xschem needs a `~/.xschem` folder, which both commands create.
     python -m badringsizer pelgrom     # Pelgrom coefficients into build/mismatch
     python -m badringsizer headroom    # Vds - Vdsat of the ring core at 1.1 V, ss, -40 C
     python -m badringsizer pushing     # frequency of the ring core at 1.1, 1.2 and 1.3 V with itail fixed
+    python -m badringsizer pushing --without-body-effect   # the same, and with the input pairs' bodies on their sources
     python -m badringsizer proof       # predictions against the extracted core at five corners
     python -m badringsizer vi          # first cut of the V-to-I converter and the band DAC on paper
-    python -m badringsizer rate NETLIST   # seconds per simulated ns of a ring-core netlist
+    python -m badringsizer rate NETLIST [--step 20p] [--cell ring_core_c]   # seconds per simulated ns
+    python -m badringsizer loops       # hand estimates of both bias loops on the gm/ID tables
+    python -m badringsizer loopgain    # ac loop gain and phase margin of both bias loops at every point
+    python -m badringsizer presets     # current of the power-up presets over the tuning range
+    python -m badringsizer ramp --corner ss --temp -40   # both bias loops from a supply ramp, extracted core
+    python -m badringsizer tailfault --itail TT27 SS85   # review finding R13 on copies of the extracted core
+    python -m badringsizer.datasheet   # tables of the core testbench from the last sign-off run
+
+Each command ends a missing netlist, table or tool with one line that names the command that makes it.
 
 `doc/sizer.rst` describes the tables and the coefficients, and `doc/ring_vco.rst` the ring core.
 
@@ -45,7 +54,7 @@ xschem needs a `~/.xschem` folder, which both commands create.
 | --- | --- |
 | `badringsizer/` | the sizer package, starting with the delay-cell hand sizing |
 | `xschem/` | schematics, netlisted with the kit's xschemrc into `build/` |
-| `layout/` | layout scripts on `klayout.db` that place the kit's SG13_dev PCells and draw all wiring |
+| `layout/` | layout scripts on `klayout.db` that place the kit's SG13_dev PCells and draw all wiring; `ring_core.py` also writes the same layout as `ring_core_c`, which signoff extracts with capacitance only for the noise testbench |
 | `benches/` | ngspice testbenches that the sign-off rows judge |
 | `signoff/` | sign-off configurations, the locked limits files and the pending list |
 | `design/` | the sizer's output, one JSON file per block, committed |
