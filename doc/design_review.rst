@@ -186,7 +186,7 @@ A second review of the plan and the specification found the five cases below by 
 Review of the bias as drawn
 ---------------------------
 
-One reviewer with no part in the design read the locked specification, the plan, and a note that replaces the plan's list under Replica bias with the bias as drawn, and checked it. The review worked by hand calculation and short ngspice runs. The findings:
+One reviewer with no part in the design read the locked specification, the plan, and a note that replaces the plan's list under Replica bias with the bias as drawn, and checked it. The review rests on hand calculations and short ngspice runs. The findings:
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ One reviewer with no part in the design read the locked specification, the plan,
      - Fixed: the detectors are a half of ``MNPD`` and a twelfth of a ring tail against 1.25 uA, so they hold the followers off down to a twentieth of the 528 MHz current. The first cut sourced 9.9 uA at 0.3 times ``itail``.
      - ``python -m badringsizer presets`` (largest follower current 0.01 nA over 0.3 to 1.6 times ``itail`` at 15 points and 1.1 and 1.3 V) and ``tests/test_presets.py``.
    * - B4
-     - The bias network's noise (OTA A and the swing reference) reaches the frequency through the loads, near -90 dBc/Hz at 1 MHz by hand, and the noise testbench injects only the delay cells' noise.
+     - The bias network's noise (OTA A and the swing reference) reaches the frequency through the loads, near -90 dBc/Hz at 1 MHz in a hand estimate, and the noise testbench injects only the delay cells' noise.
      - serious
      - Not fixed yet: filter ``vsref`` and enlarge OTA A's input devices, and inject the bias noise in the testbench.
      - Not yet covered; the phase_noise row (stretch) reads -90.3 to -93.0 dBc/Hz without it.

@@ -31,7 +31,7 @@ def tables(tmp_path_factory):
 
 
 def test_hand_loop_gain_against_an_ac_run(tables, tmp_path):
-    """The OTA's gm over its load at 10 MHz, by hand and in an ac run of the schematic core with each loop broken.
+    """The OTA's gm over its load at 10 MHz, from the hand estimate and from an ac run of the schematic core with each loop broken.
 
     The hand model leaves out every loss (the output stage's drain conductance, the OTA's own poles, wiring), so
     it reads high; a factor of 2 either way falls outside."""
