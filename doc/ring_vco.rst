@@ -376,6 +376,10 @@ Start-up from a supply ramp
 
    Both loop errors and the ring from the supply ramp at ss and -40 C, extracted core. Made by ``python -m badringsizer ramp --corner ss --temp -40 --png doc/img/ring_core_ramp_ss_m40.png``.
 
+.. figure:: img/ring_core_ramp_ff_85.png
+
+   The same at ff and 85 C. Made by ``python -m badringsizer ramp --corner ff --temp 85 --png doc/img/ring_core_ramp_ff_85.png``.
+
 Both loops start, with no state in which the bias sticks. They are slow: ``vbp`` has to come down from ``vdd`` through ``MNPD``, whose gate ``va`` the preset leaves well below its final value and OTA A then slews at about 6 mV/ns. The startup row (50 ns, a stretch row of the whole cell) will not be met this way; a faster start is left for the startup testbench.
 
 Headroom at 1.1 V
