@@ -1,6 +1,6 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON)
-CELLS := delay_cell ring_core converter converter_dummy
+CELLS := delay_cell ring_core converter converter_dummy vi_converter band_dac
 # the ring core once more under another name, extracted with capacitance only for the long noise record
 COPIES := ring_core_c
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(COPIES:%=build/netlist/%.spice)

@@ -24,7 +24,8 @@ KNOWN_ERRORS = ("antenna.AntennaError", "budget.BudgetError", "corebench.CoreBen
                 "gmid.GmidError", "handmodel.HandModelError", "headroom.HeadroomError", "kit.KitError",
                 "mismatch.MismatchError", "ngspice.SimulationError", "pnoise.PnoiseError", "proof.ProofError",
                 "pushing.PushingError", "rate.RateError", "replica.ReplicaError", "vi.ViError", "views.ViewError",
-                "ramp.RampError", "tailfault.TailFaultError", "presets.PresetError", "loopgain.LoopGainError")
+                "ramp.RampError", "tailfault.TailFaultError", "presets.PresetError", "loopgain.LoopGainError",
+                "control_cells.ControlCellError", "controlbench.ControlBenchError")
 
 
 def known_errors():

@@ -8,6 +8,7 @@ BUDGET_NS = {
     "crossing": 0,
     "pnoise": 600,
     "converter": 16,
+    "control": 0,
 }
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

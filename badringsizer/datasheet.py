@@ -104,17 +104,27 @@ CORE_COLUMNS = [
 ]
 CORE_ROWS = ("core_pushing", "swing_loop_settling", "swing_loop_overshoot", "current_loop_settling",
              "current_loop_overshoot", "core_current")
+CONTROL_COLUMNS = [
+    ("largest step (%)", "step_max_pct", 3), ("smallest step (%)", "step_min_pct", 3), ("span", "span", 4),
+    ("supply (%/V)", "supply_pct_per_v", 2), ("reference alone (%/V)", "supply_ref_pct_per_v", 2),
+    ("I(0 V) / fixed share", "i0_ratio", 3),
+    ("I at 0.35 V (uA)", "i_035_ua", 2), ("I at 0.6 V (uA)", "i_060_ua", 2), ("I at 0.85 V (uA)", "i_085_ua", 2),
+]
+CONTROL_ROWS = ("control_step", "control_span", "control_supply", "control_fixed_share", "control_monotonic")
+BENCHES = {"core": ("Core", CORE_COLUMNS, CORE_ROWS), "control": ("Control", CONTROL_COLUMNS, CONTROL_ROWS)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m badringsizer.datasheet")
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--limits", nargs="+", default=["signoff/ring_vco.toml"])
+    parser.add_argument("--bench", choices=sorted(BENCHES), default="core")
     args = parser.parse_args(argv)
+    title, columns, rows = BENCHES[args.bench]
     try:
-        points = collect("core", args.run)
-        print(table(points, CORE_COLUMNS, f"Core bench at {len(points)} points"))
-        for row in CORE_ROWS:
+        points = collect(args.bench, args.run)
+        print(table(points, columns, f"{title} bench at {len(points)} points"))
+        for row in rows:
             low, high, name = row_limits(row, args.limits)
             (corner, temp), value, margin = worst(points, name, low, high)
             past = "" if margin is None or margin >= 0 else " (past the limit)"

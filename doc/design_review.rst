@@ -3,7 +3,7 @@ Design review findings
 
 The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. A second round reviewed the two-loop replica bias (findings R13 to R17 of that document). This page keeps our own record of those findings, of the findings of our own runs, and of a review of the bias as drawn. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
 
-So far we have the delay cell, the two-loop ring core and the CML-to-CMOS converter with its dummy (schematic, layout, and signoff's drc, lvs and pex), the sizer's hand sizing, and the ``core``, ``crossing``, ``pnoise`` and ``converter`` testbenches. The V-to-I converter, the band DAC, the whole ``ring_vco`` cell, the tune, iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+So far we have the delay cell, the two-loop ring core, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, and signoff's drc, lvs and pex), the sizer's hand sizing, and the ``core``, ``crossing``, ``pnoise``, ``converter`` and ``control`` testbenches. The whole ``ring_vco`` cell, the tune, iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
 
 Findings
 --------
@@ -20,13 +20,13 @@ Findings
    * - R1
      - The frequency at a fixed ``vctrl`` scales as 1 / (R^2 C), because both the swing and the tail current come through rppd. From ss at 85 C to ff at -40 C that is a spread of 1.91, more than the 1.71 span of three 8 % bits, so no code centres the curve at ss and 85 C.
      - serious
-     - A four-bit multiplying DAC with steps of at most 6 % (span 2.4) scales the whole V-to-I current, so frequency and Kvco move together. Not built yet.
-     - On paper only: ``tests/test_vi.py`` predicts the code, the window ends and Kvco at ss 85 C and ff -40 C from the first cut of ``python -m badringsizer vi``, and holds the DAC to 6 % steps. The rows tuning_low, tuning_high and kvco wait for the circuit.
+     - A four-bit multiplying DAC, the cell ``band_dac``, scales the whole reference current of ``vi_converter``, so frequency and Kvco move together. Its 16 codes form an equal-ratio series of 5.76 % steps, span 2.317.
+     - The project rows control_step and control_span of the ``control`` testbench on the extracted pair at 15 points (largest step 5.794 %, smallest span 2.309). The rows tuning_low, tuning_high and kvco wait for the ``ring_vco`` cell and the tune testbench; the sizer's first cut meets them on paper (worst margin +10.9 %, ``python -m badringsizer vi``).
    * - R2
      - At ss and -40 C the converter falls from about 0.42 V to 0.33 V of Vgs between 0.6 V and 0.35 V of ``vctrl``, with 8.6 times less current. Under the Kvco ceiling the lower half of the window tunes at most 90 MHz, against the 103 MHz needed, and tuning_low fails.
      - serious
-     - The multiplying DAC of R1 keeps the curve shape at every code and brings the half step down to 16 MHz. The sizer checks f at 0.35 V at ss and -40 C and Kvco at ff and -40 C before layout. Not built yet.
-     - On paper only: the first cut leaves f(0.35 V) at 360 MHz at ss and -40 C. The tuning_low row waits for the circuit.
+     - The multiplying DAC of R1 keeps the curve shape at every code. The fixed share (6 uA) and the degeneration (28 kohm) are chosen on the core's measured tuning law; at ss and -40 C the drawn pair gives 18.3, 31.2 and 47.9 uA at 0.35, 0.6 and 0.85 V (code 8).
+     - The printed rows control_current_035, _060 and _085 on the extracted pair at 15 points; the first cut leaves f(0.35 V) at 343 MHz at ss and -40 C on paper. The tuning_low row waits for the tune testbench.
    * - R3
      - The I/Q budget left out the converters. Measured at one crossing after them, their offsets add about 4 degrees at 3 sigma, and 5 fF more on the wire that closes the ring gives -0.9 degrees.
      - serious
@@ -55,8 +55,8 @@ Findings
    * - R8
      - The ``ibias`` copy under the swing resistor and the PMOS fold from the V-to-I converter have drains that follow ``vdd``. Uncascoded at L = 0.5 um, each gives 10 to 20 %/V of pushing, and the DAC outputs add the same.
      - serious
-     - Every supply-facing current path is cascoded and held to a pushing budget of 1 %/V. In the ring core the tail mirror and the ``ibias`` copy are cascoded. The fold and the DAC are not built yet.
-     - Not yet covered. Planned: pushing at all 15 points, and the sizer's per-path pushing prediction compared once with a simulation.
+     - Every supply-facing current path is cascoded and held to a budget of 0.5 %/V. In the ring core the tail mirror and the ``ibias`` copy are cascoded. In ``vi_converter`` a self-cascode (``MVC``, gate on ``vctrl``) holds the converter's drain, and in ``band_dac`` a regulated cascode (``MO`` with the booster ``MBO``) holds the branches' drains.
+     - The project row control_supply: missed at all 15 points, +0.50 to +1.14 %/V, worst at ss and -40 C (listed in ``signoff/pending``; finding C1). The reference alone moves +0.43 to +0.70 %/V. The locked pushing row waits for the tune testbench.
    * - R9
      - The 20 fF pin alone takes 12.7 uA at 528 MHz, and a two-inverter taper switches about 50 fF, so each converter needs about 40 uA rather than 25.
      - minor
@@ -180,8 +180,8 @@ A second review of the plan and the specification found the five cases below by 
    * - S5
      - A binary-weighted four-bit DAC cannot give both steps of at most 6 % and a span of 2.4, which is 1.06 to the 15th power. Stretched to 2.4 its lowest step is 9.3 %, 24 MHz from 535 MHz.
      - serious
-     - The DAC decodes the four bits to 15 branches, each adding at most 6 % of the current below it, and all 15 steps and the span are checked at every corner.
-     - Not yet covered (band DAC not built).
+     - ``band_dac`` decodes the four bits to 15 branches: branch k conducts for every code from k on, through a network of PMOS switches, and adds 5.76 % of the current below it. The sizer trims each branch on the testbench, so the steps at tt and 27 C lie between 5.756 and 5.763 %. The span is 2.317, so the plan's 2.4 is not reached; the specification's 2.3 is.
+     - control_step and control_span at 15 points (5.761 to 5.794 %, 2.309 to 2.317), control_step_mismatch (5.957 % at 3 sigma of 40 samples), and ``tests/test_control.py``, which holds each network to band >= k for all 16 codes and the step and span arithmetic to cases just past 6 % and just under 2.3.
 
 Review of the bias as drawn
 ---------------------------
@@ -240,7 +240,7 @@ One reviewer with no part in the design read the locked specification, the plan,
    * - B9
      - The bias capacitors take about 2950 um2 of MIM with the ring loads; the whole cell would be 8000 to 9500 um2 against 10000.
      - minor
-     - The core is 5641 um2. The area row waits for the whole cell.
+     - The core is 5641 um2. With the control cells drawn, the cells alone come to 10548 um2 (finding C2).
      - The area row, not yet covered.
    * - B10
      - The tail faults must halve only the current-setting device of the load replica's sink, not its cascode, booster, the ``itail`` diode, the ``vcn`` copy or the preset's detector.
@@ -249,4 +249,39 @@ One reviewer with no part in the design read the locked specification, the plan,
      - ``tests/test_tailfault.py``; the fault entries come with the whole cell.
 
 Checked by the reviewer and no fault: replica_feedback_open still fails pushing (``va`` rails high, ``vbp`` settles at 0.10 to 0.26 V and the frequency stops following ``vctrl``); quad_cap_doubled is unaffected; the two loops form a cascade, ``vtn`` never feeds back into the swing loop. Not checked: OTA poles, the current loop at low ``itail`` (since measured, B2), extraction.
+
+Findings of the control cells
+-----------------------------
+
+Found in our own runs of the V-to-I converter and the band DAC (Control input in *Ring VCO*):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The output current moves +0.50 to +1.14 %/V with ``vdd`` at 0.6 V and code 8, against 0.5 %/V. The converter's drain follows ``vrp``, which follows ``vdd``, and the self-cascode shields it only about 40 times; at ss and -40 C the DAC's booster runs out of gain at 1.1 V.
+     - serious
+     - None yet. Three variants were tried and not kept (a fixed booster, a separate cascoded fixed share, a follower-referenced booster: best +0.36 to +1.04 %/V). The fix that would hold is an amplifier that forces the converter's drain to a voltage referred to ``vss``, with a matching regulation of the DAC's ``sum``.
+     - control_supply, listed in ``signoff/pending`` with its figure.
+   * - C2
+     - The cells of the whole VCO come to 10548 um2 before its wiring, over the 10000 um2 of the area row. The control cells take 3812 um2 of it.
+     - serious
+     - None yet. The DAC's mirror is sized for the mismatch row, which it meets with 0.04 % to spare, so it cannot shrink much; ``MVC`` (512 um2 of gate) and the core's compensation capacitors (2 x 1156 um2) are the places to look when the whole cell is drawn.
+     - The area row, which waits for the ``ring_vco`` cell.
+   * - C3
+     - The sizer's predicted output current reads 16.1 % over the extracted pair at ff, 85 C and 0.35 V, past the 15 % the issue allows.
+     - minor
+     - The hand model leaves out the mirror's drain-voltage difference and the self-cascode; the trim on the testbench, not the hand model, sets the drawn sizes.
+     - ``python -m badringsizer vi --compare``; ``tests/test_control.py`` keeps the schematic comparison as a listed miss.
+   * - C4
+     - ``vi_converter`` and ``band_dac`` take ``vnb`` and ``vcb`` from the core, which has them as inner nets only.
+     - minor
+     - ``ring_core`` must bring both out as ports when the ``ring_vco`` cell is drawn; the control testbench makes them as the core does.
+     - The ``ring_vco`` cell, listed under ``unbuilt:`` in ``signoff/pending``.
 

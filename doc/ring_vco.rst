@@ -1,7 +1,7 @@
-Ring core
-=========
+Ring VCO
+========
 
-The ring core holds the four delay cells of the 528 MHz VCO and the two-loop replica bias that sets their loads and tails. It is drawn, laid out and judged by ``signoff`` as the cell ``ring_core``. The V-to-I converter, the band DAC and the CML-to-CMOS converters of the full ``ring_vco`` cell come later, so the core takes its reference as a current into the pin ``itail``.
+The ring core holds the four delay cells of the 528 MHz VCO and the two-loop replica bias that sets their loads and tails. It is drawn, laid out and judged by ``signoff`` as the cell ``ring_core``. The V-to-I converter and the band DAC, which make its reference current, are cells of their own (section Control input, at the end). The whole ``ring_vco`` cell that joins them with the CML-to-CMOS converters is not built yet, so the core's testbenches take the reference as a current into the pin ``itail``.
 
 Circuit
 -------
@@ -304,7 +304,7 @@ An isolated p-well for the input pairs was tried on a probe cell (an ``sg13_lv_n
 Bias loops
 ----------
 
-``python -m badringsizer loopgain`` breaks each loop at its OTA's sense input (1 GH from the loop's net, 1 F from an ac source) in a copy of the schematic netlist, and prints the crossing, phase margin and |T| at 10 MHz at every corner, temperature, 1.1 and 1.3 V, and 0.6, 1.0 and 1.5 times the 528 MHz ``itail``:
+``python -m badringsizer loopgain`` breaks each loop at its OTA's sense input (1 GH from the loop's net, 1 F from an ac source) in a copy of the schematic netlist, and prints the crossing, phase margin and the loop-gain magnitude at 10 MHz at every corner, temperature, 1.1 and 1.3 V, and 0.6, 1.0 and 1.5 times the 528 MHz ``itail``:
 
 .. list-table:: Loop gain of the schematic core at 30 points a row (5 corners, 3 temperatures, 1.1 and 1.3 V)
    :header-rows: 1
@@ -347,7 +347,7 @@ Bias loops
 
 The plan asks for 60 degrees in each loop. At the 528 MHz current the swing loop keeps 76 degrees or more, but the current loop falls under 60 degrees at 8 of the 30 points, all at -40 C, which matches the overshoot the settling runs show there. The command ends with 1 while any margin is under 60 degrees. At 0.6 times the current, the bottom of the tuning window, the load replica sits closer to saturation, its gain rises, and both margins fall below 60 degrees at -40 C. At 1.5 times the swing loop slows to a few MHz at ff and 85 C. This is the review's finding B2, which the tune testbench must cover at the window's ends.
 
-``python -m badringsizer loops`` gives the hand estimate of each loop on the gm/ID tables: OTA A's gm times the output stage (gm of ``MNPD`` over gm of ``MPD``) times the load replica's gm over its gds, into ``CA``; and OTA B's gm times the half replica's tail gm and the load's output resistance, into ``CT`` and the gates on ``vtn``. At tt and 27 C it gives 63.7 and 102 MHz, so |T(10 MHz)| of 16.1 and 20.2 dB, against 11 and 18 dB in the ac run; the hand model leaves out every loss and reads high. The time constants of the settling runs (1.2 ns for the swing loop, 3.3 ns for the current loop at tt and 27 C) do not follow the single-pole estimate (2.5 and 1.6 ns), because the zeros in series with ``CA`` and ``CT`` shape the response. ``tests/test_replica.py`` holds the 10 MHz gain to the ac run and keeps the time-constant comparison as a listed miss.
+``python -m badringsizer loops`` gives the hand estimate of each loop on the gm/ID tables: OTA A's gm times the output stage (gm of ``MNPD`` over gm of ``MPD``) times the load replica's gm over its gds, into ``CA``; and OTA B's gm times the half replica's tail gm and the load's output resistance, into ``CT`` and the gates on ``vtn``. At tt and 27 C it gives 63.7 and 102 MHz, so a loop-gain magnitude at 10 MHz of 16.1 and 20.2 dB, against 11 and 18 dB in the ac run; the hand model leaves out every loss and reads high. The time constants of the settling runs (1.2 ns for the swing loop, 3.3 ns for the current loop at tt and 27 C) do not follow the single-pole estimate (2.5 and 1.6 ns), because the zeros in series with ``CA`` and ``CT`` shape the response. ``tests/test_replica.py`` holds the 10 MHz gain to the ac run and keeps the time-constant comparison as a listed miss.
 
 ``python -m badringsizer presets`` sweeps the operating point at all five corners, three temperatures, 1.1 and 1.3 V and 0.3 to 1.6 times the 528 MHz ``itail``, and prints the largest current through either preset's follower: 0.01 nA, against a limit of 10 nA. With detectors a quarter this size (a first cut) the ``va`` preset sourced 9.9 uA at 0.3 times the current, which the review found (B3) and ``tests/test_presets.py`` now checks at ff and 85 C.
 
@@ -529,3 +529,350 @@ Testbench ``pnoise``
      - 4.47
 
 The figure is a score, not a gate: trnoise does not repeat under ``signoff``, and earlier whole runs moved by up to 1 dB at ff, which is the worst each time. Only the delay cells' own noise is injected. The bias network's noise (OTA A, the swing reference and its current copy) reaches the frequency through the loads and is left out; the review estimates it near -90 dBc/Hz at 1 MHz on its own (finding B4). Flicker noise is left out too.
+
+Control input
+-------------
+
+Two cells turn ``vctrl`` and the band code into the reference current of the ring: ``vi_converter`` makes a current from ``vctrl`` and mirrors it onto the gate ``vrp``, and ``band_dac`` copies that current, scaled by ``band[3:0]``, into the core's ``itail``. Both are drawn, laid out and judged by ``signoff`` as cells of their own; the whole ``ring_vco`` cell that places them next to the core is not built yet. The schematics ``xschem/vi_converter.sch`` and ``xschem/band_dac.sch`` are written by ``tools/control_schematics.py`` from ``badringsizer/control_cells.py``, which the layout scripts ``layout/vi_converter.py`` and ``layout/band_dac.py`` read too.
+
+V-to-I converter
+~~~~~~~~~~~~~~~~
+
+- ``MV`` (4 um / 0.5 um), the converter device, has ``vctrl`` on its gate and 28 kohm of rppd (``RV1`` to ``RV5``, five segments of 10.5 um) from its source to ``vss``. ``vctrl`` drives gates only.
+- ``MVC`` (128 um / 4 um), above ``MV`` with its gate on ``vctrl`` too, is a self-cascode: its source ``dv`` sits at ``vctrl`` less its own threshold, so ``MV`` keeps its drain voltage at the top of the window, where a cascode on a fixed bias put ``MV`` in triode at ff and 85 C.
+- ``MF`` (L = 8 um) copies ``vnb``, the core's 20 uA NMOS bias, as the fixed share of 6 uA into the same node ``dv``. ``MFC`` (32 um / 1 um, gate on the core's cascode bias ``vcb``) carries it while ``vctrl`` is below ``vcb``, so at ``vctrl`` = 0 V, with ``MV`` and ``MVC`` off, the fixed share still flows and the ring can start from an empty loop filter (second review, case 1).
+- ``MPD`` (64.5 um / 2 um), the PMOS diode on ``vrp``, takes the sum. It is the input of the DAC's mirror.
+
+.. list-table:: Ports of ``vi_converter``
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+   * - vctrl
+     - input
+     - control voltage, gates only
+   * - vnb
+     - input
+     - the core's NMOS bias (20 uA in ``MNB``, 4 um / 2 um), source of the fixed share
+   * - vcb
+     - input
+     - the core's NMOS cascode bias (5 uA in ``MNCB``)
+   * - vrp
+     - output
+     - gate of the reference mirror, the diode ``MPD``
+
+The core has ``vnb`` and ``vcb`` as inner nets today. The ``ring_vco`` cell needs them as ports of ``ring_core``; that change belongs to the ``ring_vco`` cell and stands with it in ``signoff/pending``.
+
+Band DAC
+~~~~~~~~
+
+- ``MS0`` (104.2 um / 2 um) is the base source: with ``MPD`` it sets the gain at code 0, 1.616.
+- ``MS1`` to ``MS15`` (6.0 to 13.2 um / 2 um) are the branches. Branch k adds 5.76 % of the current of all below it, so the 16 codes form an equal-ratio series with a span of 1.0576^15 = 2.317 (second review, case 5). Branch k conducts for every code from k on: its drain ``s<k>`` reaches the common node ``sum`` through a series-parallel network of PMOS switches (2 um / 0.13 um) on the inverted band bits, the comparison ``band >= k`` drawn as a network. The 15 networks take 49 switches; four inverters (``MIP*``, ``MIN*``) make the inverted bits.
+- ``MO`` (12 um / 0.3 um) is the output cascode from ``sum`` to ``iout``. Its gate is regulated by the booster ``MBO`` (16 um / 0.5 um, gate on ``sum``) against the sink ``MNO`` (a copy of ``vnb``), which holds ``vdd - sum`` at the booster's own source-gate voltage whatever the output node does.
+
+.. list-table:: Ports of ``band_dac``
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+   * - band0 to band3
+     - input
+     - band code at CMOS levels, band3 the MSB
+   * - vrp
+     - input
+     - gate of the reference mirror, from ``vi_converter``
+   * - vnb
+     - input
+     - the core's NMOS bias, for the booster's sink
+   * - iout
+     - output
+     - the reference current, into the core's ``itail``
+
+Sizing
+~~~~~~
+
+``python -m badringsizer vi`` searches the degeneration and the fixed share on the hand model of the degenerated device and the core's measured tuning law (the frequency of the extracted core at two ``itail`` values at each point, fitted as f = a itail^b). It picks 28 kohm and 6 uA, with the DAC gain that puts 528 MHz at tt, 27 C and 0.6 V between codes 7 and 8; its worst margin against tuning_low, tuning_high and kvco is +10.9 % at sf and -40 C, on paper.
+
+``python -m badringsizer vi --write`` then draws both cells from that cut and trims them on the control testbench itself, at tt and 27 C, on its own subcircuits: each branch width is scaled by the current that branch should add over the one it adds, and ``MF`` by the fixed share over the reference current at ``vctrl`` = 0 V. The finger count of each branch stays with its geometric width, because a count that changed with the trim moved the branch's current by the kit's narrow-width effect and the trim did not settle. Two passes take the steps from 5.67 to 5.84 % to 5.756 to 5.763 %. The result is ``design/control.json``, which ``python -m badringsizer size`` copies into ``design/ring_vco.json``.
+
+The nominal step of 5.76 % leaves 0.24 % under the 6 % limit for mismatch and 0.7 % over the 2.3 span for the corners, where the span falls to 2.309 at ff and 85 C (schematic). The branches' smallest device is 6 um / 2 um, sized for a sigma of the largest step near 0.035 %.
+
+.. figure:: img/vi_converter_layout.png
+   :width: 45 %
+
+   ``vi_converter``, 39.7 um x 42.8 um (1700 um2).
+
+.. figure:: img/band_dac_layout.png
+   :width: 45 %
+
+   ``band_dac``, 43.8 um x 48.3 um (2112 um2): the inverters and the booster's sink at the bottom, two rows of switches, three rows of the mirror (the branches and ``MS0``, with ``MO`` and ``MBO``) at the top.
+
+``MVC`` and ``MS0`` are drawn in two parts each, because ties at the ends of one row cannot reach their middles; the parts add up to the sizes of the schematic, and LVS merges them. Both cells pass signoff's drc, lvs and pex and the kit's antenna deck (``make antenna``).
+
+Testbench ``control``
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/control.sp`` holds both extracted cells, as the ``ring_vco`` cell will join them. The bench makes ``vnb`` and ``vcb`` as the core does, with 20 uA in a copy of ``MNB`` and 5 uA in a copy of ``MNCB``, and loads ``iout`` with a copy of the core's ``itail`` diode ``MLI``. The converter has its own ammeter, so the reference current is measured apart from the DAC. Three DC sweeps: all 16 codes at ``vctrl`` = 0.6 V, ``vctrl`` from 0 to 1.2 V in 50 mV steps at code 8, and ``vdd`` 0.1 V either side of nominal at 0.6 V and code 8 with the bias currents held. ``python3 -m badringsizer.controlbench`` reads the three files and prints the figures. The sizer's trim runs the same deck on its own subcircuits.
+
+The project rows, at all five corners and -40, 27 and 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - control_step
+     - largest rise from one code to the next, over the lower code's current, at 0.6 V
+     - at most 6 %
+   * - control_step_mismatch
+     - the same, mean + 3 sigma of 40 fixed-seed mismatch samples at tt
+     - at most 6 %
+   * - control_span
+     - code 15 over code 0 at 0.6 V
+     - at least 2.3
+   * - control_supply
+     - output current change from vdd - 0.1 V to vdd + 0.1 V, over its value at vdd, per volt, at 0.6 V and code 8
+     - within 0.5 %/V
+   * - control_fixed_share
+     - reference current at ``vctrl`` = 0 V over the fixed share of the design (6 uA)
+     - at least 0.9
+   * - control_monotonic
+     - smallest rise of the output current between 50 mV steps of ``vctrl`` from 0 to 1.2 V
+     - at least 0
+   * - control_current_035, _060, _085
+     - output current at 0.35, 0.6 and 0.85 V, code 8
+     - printed
+
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/ring_vco.toml control`` on the netlists that ``signoff run signoff/ring_vco.toml --only drc,lvs,pex`` extracted from these layouts (capacitance only), and ``python -m badringsizer.datasheet --bench control --run build/signoff/ring_vco.sim.control`` made the table. The sign-off run of CI repeats them.
+
+.. list-table:: ``signoff sim signoff/ring_vco.toml control`` on the extracted pair
+   :header-rows: 1
+
+   * - point
+     - largest step (%)
+     - smallest step (%)
+     - span
+     - supply (%/V)
+     - reference alone (%/V)
+     - I(0 V) / fixed share
+     - I at 0.35 V (uA)
+     - I at 0.6 V (uA)
+     - I at 0.85 V (uA)
+   * - tt -40 C
+     - 5.769
+     - 5.754
+     - 2.3164
+     - 0.60
+     - 0.44
+     - 1.053
+     - 19.34
+     - 34.75
+     - 53.12
+   * - tt 27 C
+     - 5.762
+     - 5.756
+     - 2.3165
+     - 0.65
+     - 0.55
+     - 1.003
+     - 20.96
+     - 36.10
+     - 53.77
+   * - tt 85 C
+     - 5.766
+     - 5.750
+     - 2.3153
+     - 0.76
+     - 0.67
+     - 0.976
+     - 22.70
+     - 37.43
+     - 54.37
+   * - ss -40 C
+     - 5.764
+     - 5.749
+     - 2.3158
+     - 1.14
+     - 0.48
+     - 1.117
+     - 18.30
+     - 31.22
+     - 47.93
+   * - ss 27 C
+     - 5.770
+     - 5.747
+     - 2.3164
+     - 0.90
+     - 0.58
+     - 1.053
+     - 19.28
+     - 32.32
+     - 48.40
+   * - ss 85 C
+     - 5.772
+     - 5.744
+     - 2.3165
+     - 0.86
+     - 0.69
+     - 1.015
+     - 20.66
+     - 33.54
+     - 49.01
+   * - ff -40 C
+     - 5.794
+     - 5.738
+     - 2.3162
+     - 0.50
+     - 0.43
+     - 0.997
+     - 21.18
+     - 39.15
+     - 59.49
+   * - ff 27 C
+     - 5.780
+     - 5.742
+     - 2.3157
+     - 0.63
+     - 0.55
+     - 0.960
+     - 23.28
+     - 40.69
+     - 60.22
+   * - ff 85 C
+     - 5.763
+     - 5.719
+     - 2.3093
+     - 0.84
+     - 0.68
+     - 0.944
+     - 25.27
+     - 41.92
+     - 60.33
+   * - sf -40 C
+     - 5.784
+     - 5.744
+     - 2.3164
+     - 0.52
+     - 0.43
+     - 1.085
+     - 18.73
+     - 33.46
+     - 51.70
+   * - sf 27 C
+     - 5.773
+     - 5.752
+     - 2.3163
+     - 0.60
+     - 0.53
+     - 1.028
+     - 20.13
+     - 34.75
+     - 52.27
+   * - sf 85 C
+     - 5.761
+     - 5.742
+     - 2.3135
+     - 0.74
+     - 0.63
+     - 0.996
+     - 21.75
+     - 36.01
+     - 52.74
+   * - fs -40 C
+     - 5.762
+     - 5.753
+     - 2.3161
+     - 0.83
+     - 0.46
+     - 1.025
+     - 20.04
+     - 36.05
+     - 54.54
+   * - fs 27 C
+     - 5.766
+     - 5.752
+     - 2.3165
+     - 0.76
+     - 0.58
+     - 0.981
+     - 21.83
+     - 37.44
+     - 55.25
+   * - fs 85 C
+     - 5.769
+     - 5.747
+     - 2.3160
+     - 0.82
+     - 0.70
+     - 0.959
+     - 23.66
+     - 38.80
+     - 55.92
+
+What the rows make of it:
+
+- control_step: 5.761 to 5.794 % at the 15 points; with mismatch, 5.957 % at 3 sigma (40 samples at tt, largest steps 5.79 to 5.94 %, sigma 0.035 %).
+- control_span: 2.309 (ff 85 C) to 2.317.
+- control_fixed_share: 0.944 (ff 85 C) to 1.117 (ss -40 C). ``MF``'s length differs from ``MNB``'s, so its copy follows the corner; the trim set it to 1.00 at tt and 27 C.
+- control_monotonic: every rise is positive. Below about 0.3 V the current barely moves (1.8e-5 uA a step at ss and -40 C), because ``MV`` is off and the fixed share alone flows.
+- control_supply: missed at all 15 points, +0.50 to +1.14 %/V against 0.5 %/V, worst at ss and -40 C. The reference current alone moves +0.43 to +0.70 %/V, so the converter misses on its own; the DAC adds up to 0.66 %/V at ss and -40 C, where ``MBO``'s source-gate voltage leaves ``MO`` too little drain voltage at 1.1 V and the booster runs out of gain. The miss stands in ``signoff/pending`` with its figure.
+
+Why the converter misses: the devices of this kit change their current by 9 to 40 %/V of drain voltage (L = 8 um to 0.5 um), and at 1.1 V there is no room for a cascode on a fixed bias above a source that sits at ``vctrl`` less a threshold. The self-cascode follows ``vctrl`` and shields ``dv`` from ``vrp`` by about 40 times, which leaves 0.4 to 0.7 %/V. Tried in the development, on the sizer's own subcircuits at the 15 points, and not kept:
+
+- A regulated cascode for ``MV`` on a fixed booster (gate on ``dv``): ``dv`` sat at the booster's Vgs, which falls at ff and 85 C just where ``MV`` needs more drain voltage, and the curve flattened above 0.6 V (37.5 to 40.0 uA from 0.6 to 0.85 V at ff and 85 C).
+- A separate fixed-share path with its own cascode: plain, +0.6 to +0.9 %/V on the fixed share; regulated, up to +3.5 %/V at tt and far more where the fixed device fell into triode, because the booster's load current followed ``vdd``.
+- A follower ``MT`` on ``vctrl`` and a booster ``MB`` that holds ``dv`` a few tenths under it, driving ``MVC``'s gate: the reference moved +0.35 to +0.76 %/V and the output +0.36 to +1.04 %/V, because the follower's drain at ``vdd`` moves its Vgs by about 15 mV/V and ``dv`` follows it. Four more devices and a loop of its own for 0.1 %/V were not worth keeping.
+
+A fix that would hold: an amplifier that forces the converter's drain node to a voltage referred to ``vss``, so that no device of the reference sees ``vdd``, with a matching regulation of the DAC's ``sum`` node. That is a two-stage loop with its own compensation, left to a later issue (review finding C1).
+
+Hand model against the testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m badringsizer vi --compare --run build/signoff/ring_vco.sim.control`` holds the sizer's prediction (the DAC's width ratio times the fixed share plus the hand model of ``MV`` with its degeneration and body effect) against the extracted pair at code 8, at the three points the issue names and at sf and fs at 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - 0.35 V (uA): predicted / bench
+     - 0.6 V
+     - 0.85 V
+   * - tt 27 C
+     - 23.20 / 20.96 (+10.7 %)
+     - 39.08 / 36.10 (+8.2 %)
+     - 56.77 / 53.77 (+5.6 %)
+   * - ss -40 C
+     - 18.01 / 18.30 (-1.6 %)
+     - 32.00 / 31.22 (+2.5 %)
+     - 48.48 / 47.93 (+1.1 %)
+   * - ff 85 C
+     - 29.35 / 25.27 (+16.1 %)
+     - 46.98 / 41.92 (+12.1 %)
+     - 66.14 / 60.33 (+9.6 %)
+   * - sf 27 C
+     - 21.86 / 20.13 (+8.6 %)
+     - 37.43 / 34.75 (+7.7 %)
+     - 55.04 / 52.27 (+5.3 %)
+   * - fs 27 C
+     - 24.51 / 21.83 (+12.3 %)
+     - 40.66 / 37.44 (+8.6 %)
+     - 58.45 / 55.25 (+5.8 %)
+
+One of the 15 misses by more than 15 %: ff and 85 C at 0.35 V, +16.1 %, listed in ``signoff/pending`` as sizer:control_current. The hand model reads high everywhere but at ss and -40 C, most at the bottom of the window; it leaves out the DAC mirror's drain-voltage difference (``MPD`` at its own Vsg, the branches at ``MBO``'s) and the self-cascode. ``tests/test_control.py`` keeps the same comparison on the schematic as a listed miss (expected to fail), and holds the tt point at 0.6 V to 15 %.
+
+Area
+~~~~
+
+The two cells take 3812 um2. With the core (5641 um2) and the four converters and four dummy inputs (163 and 111 um2), the cells alone come to 10548 um2, over the 10000 um2 of the area row before any wiring of the whole cell. The largest parts are the mirror devices of the DAC (sized for the mismatch row), ``MVC`` (512 um2 of gate) and the core's two compensation capacitors (2 x 1156 um2). Review finding C2 tracks it.

@@ -8,6 +8,8 @@ SCHEMATIC_GONE = "build/netlist/gone.spice"
 
 COMMANDS = [
     (["vi", "--netlist", GONE, "--law", "build/vi/gone.json"], "make signoff"),
+    (["vi", "--compare", "--run", "build/signoff/gone"], "signoff run signoff/ring_vco.toml"),
+    (["vi", "--compare", "--control", "design/gone.json"], "python -m badringsizer vi --write"),
     (["proof", "--netlist", GONE], "make signoff"),
     (["headroom", "--netlist", SCHEMATIC_GONE], "make netlists"),
     (["pushing", "--netlist", SCHEMATIC_GONE], "make netlists"),
@@ -20,7 +22,7 @@ COMMANDS = [
 ]
 
 
-@pytest.mark.parametrize("arguments, maker", COMMANDS, ids=[c[0][0] for c in COMMANDS])
+@pytest.mark.parametrize("arguments, maker", COMMANDS, ids=[" ".join(c[0][:2]) for c in COMMANDS])
 def test_missing_input_ends_in_one_line_naming_its_maker(arguments, maker):
     result = subprocess.run([sys.executable, "-m", "badringsizer", *arguments], capture_output=True, text=True)
     assert result.returncode != 0

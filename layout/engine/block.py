@@ -20,6 +20,16 @@ def sizes(cell, path=DESIGN):
     return json.loads(Path(path).read_text())["cells"][cell]["devices"]
 
 
+def split(sizes, name, fingers):
+    """Sizes of NAME_1, NAME_2, ... that share out the fingers of a device too long for ties at its ends to reach
+    its middle; LVS merges the parts back in parallel."""
+    size = sizes[name]
+    if sum(fingers) != size["ng"] or min(fingers) < 1:
+        raise ValueError(f"{name}: {fingers} do not add up to its {size['ng']} fingers")
+    finger = size["w"] / size["ng"]
+    return {f"{name}_{k}": dict(size, w=round(finger * count, 3), ng=count) for k, count in enumerate(fingers, 1)}
+
+
 @dataclass
 class Port:
     net: str

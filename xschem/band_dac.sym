@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -140 80 -140 {}
+L 4 80 -140 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -140 {}
+L 4 0 -160 0 -140 {}
+L 4 0 140 0 160 {}
+B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}
+T {vdd} 5 -145 0 0 0.2 0.2 {}
+B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
+T {vss} 5 135 0 0 0.2 0.2 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=band0 dir=in}
+L 4 -100 -100 -80 -100 {}
+T {band0} -75 -107 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=band1 dir=in}
+L 4 -100 -60 -80 -60 {}
+T {band1} -75 -67 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=band2 dir=in}
+L 4 -100 -20 -80 -20 {}
+T {band2} -75 -27 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=band3 dir=in}
+L 4 -100 20 -80 20 {}
+T {band3} -75 13 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vrp dir=in}
+L 4 -100 60 -80 60 {}
+T {vrp} -75 53 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vnb dir=in}
+L 4 -100 100 -80 100 {}
+T {vnb} -75 93 0 0 0.2 0.2 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=iout dir=out}
+L 4 80 -100 100 -100 {}
+T {iout} 75 -107 0 1 0.2 0.2 {}
+T {@symname} -75 -165 0 0 0.3 0.3 {}
+T {@name} 85 -165 0 0 0.3 0.3 {}
