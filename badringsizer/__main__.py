@@ -17,6 +17,8 @@ PASSED_ON = {
     "tailfault": ("tailfault", "main"),
     "presets": ("presets", "main"),
     "loopgain": ("loopgain", "main"),
+    "tune": ("tune", "main"),
+    "rccheck": ("rccheck", "main"),
 }
 
 # every error a command knows how to explain in one line
@@ -25,7 +27,8 @@ KNOWN_ERRORS = ("antenna.AntennaError", "budget.BudgetError", "corebench.CoreBen
                 "mismatch.MismatchError", "ngspice.SimulationError", "pnoise.PnoiseError", "proof.ProofError",
                 "pushing.PushingError", "rate.RateError", "replica.ReplicaError", "vi.ViError", "views.ViewError",
                 "ramp.RampError", "tailfault.TailFaultError", "presets.PresetError", "loopgain.LoopGainError",
-                "control_cells.ControlCellError", "controlbench.ControlBenchError")
+                "control_cells.ControlCellError", "controlbench.ControlBenchError", "tunebench.TuneBenchError",
+                "tune.TuneError", "rccheck.RcCheckError")
 
 
 def known_errors():
@@ -53,11 +56,11 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="first hand sizing of the ring core")
     sizing.add_argument("--out", default="design/ring_vco.json")
     commands.add_parser("views", help="write the sizes into the xschem schematics")
-    rating = commands.add_parser("rate", help="seconds per simulated ns of a ring-core netlist")
+    rating = commands.add_parser("rate", help="seconds per simulated ns of a ring-core or whole-VCO netlist")
     rating.add_argument("netlist")
     rating.add_argument("--ns", type=float, default=20)
     rating.add_argument("--step", default="5p", help="print step, which sets ngspice's largest time step")
-    rating.add_argument("--cell", default="ring_core", help="ring_core_c for the capacitance-only copy")
+    rating.add_argument("--cell", default="ring_core", help="ring_core_c for the capacitance-only copy, ring_vco for the whole cell")
     args = parser.parse_args(argv)
 
     if args.command == "size":

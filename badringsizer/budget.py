@@ -9,6 +9,8 @@ BUDGET_NS = {
     "pnoise": 600,
     "converter": 16,
     "control": 0,
+    # the deck holds one run; tunebench.point_ns() gives a point's runs, which this budget also holds
+    "tune": 402,
 }
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

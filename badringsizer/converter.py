@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import handmodel as hm
+from .replica import BIAS_DIODE
 from .delay_cell import NMOS_DRAIN_CAP_PER_UM, PMOS_DRAIN_CAP_PER_UM, SizingError, check_fingers, finger_width, mos
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -30,8 +31,8 @@ class Targets:
     load: float = 20e-15
     swing: float = 0.175
     bias_current: float = 20e-6
-    bias_width: float = 4.0
-    bias_length: float = 0.5
+    bias_width: float = BIAS_DIODE[0]      # vbn is the core's vnb, so the tail copies MNB
+    bias_length: float = BIAS_DIODE[1]
     tail_current: float = 10e-6
     input_inversion: float = 0.375
     input_length: float = 0.13

@@ -1,5 +1,8 @@
 import argparse
 import os
+import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +19,11 @@ SUPPLY_STEP = 0.1        # V, from each plateau to the 1.2 V one
 BAND = 1e-3              # V, settling band of a loop error, about 0.25 % of the tail current at 0.4 V of swing
 FINAL_WINDOW = 2e-9      # s, the end of a window whose mean is the settled value
 HYSTERESIS = 0.2         # of the peak differential voltage
+
+DECK = Path("benches/core.sp")
+# operating-point options tried in turn for each supply run, the first one with no option
+STRATEGIES = ("", ".option noopiter")
+SESSION_TIMEOUT = 1800
 
 # WINDOWS (s): the ring at 1.2, 1.1 and 1.3 V in its own run each, and the 50 mV step
 NOMINAL = (8e-9, 20e-9)
@@ -237,21 +245,110 @@ def figures(record, low, high):
     ] + loops
 
 
+# SESSIONS
+
+def split_deck(text):
+    """The deck without its supply runs, and the deck around them: (main deck, head before .control)."""
+    found = re.search(r"^\* SUPPLY RUNS$.*?^\* END OF SUPPLY RUNS\n", text, re.M | re.S)
+    if found is None or text.count(".control") != 1:
+        raise CoreBenchError(f"{DECK} has no single block from '* SUPPLY RUNS' to '* END OF SUPPLY RUNS'")
+    return text[:found.start()] + text[found.end():], text[:text.index(".control")]
+
+
+def with_option(deck, option):
+    """The deck with one more option line before its control section."""
+    return deck.replace(".control", f"{option}\n.control", 1) if option else deck
+
+
+def supply_deck(head, name, supply, itail, option):
+    """One supply run from its own operating point, with the tail reference of the 528 MHz run."""
+    text, count = re.subn(r"^\.param itail_set = \S+$", f".param itail_set = {itail:.6g}", head, flags=re.M)
+    text, found = re.subn(r"^\.param supply = \S+$", f".param supply = {supply:.6g}", text, flags=re.M)
+    if count != 1 or found != 1:
+        raise CoreBenchError(f"{DECK} has no single '.param itail_set' and '.param supply' line")
+    return (f"{text}{option}\n.control\nset num_threads=1\ntran 20p 20n\n"
+            f"wrdata {name}.txt v(o1p) v(o1n)\n.endc\n.end\n")
+
+
+def session(folder, name, body, header, netlist):
+    """One ngspice session in its own folder; returns (succeeded, stdout)."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    lines = body.splitlines()
+    (where / "run.sp").write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(lines[1:]) + "\n")
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise CoreBenchError(f"{spiceinit} is missing; the kit's ngspice set-up is needed")
+    shutil.copy(spiceinit, where / ".spiceinit")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
+                                timeout=SESSION_TIMEOUT,
+                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise CoreBenchError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise CoreBenchError(f"session {name} took over {SESSION_TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    (where / "run.log").write_text(output)
+    failed = result.returncode != 0 or re.search(r"^\s*(error|fatal)\b", output, re.I | re.M)
+    return not failed, output
+
+
+def command(folder, header, netlist, nominal, log=print):
+    """The core bench as sessions: the 528 MHz and step runs, then each supply run with the first operating-point
+    option that converges. Returns the figures."""
+    main_deck, head = split_deck(DECK.read_text())
+    for attempt, option in enumerate(STRATEGIES):
+        main = f"main{attempt}"
+        ok, output = session(folder, main, with_option(main_deck, option), header, netlist)
+        log(f"528 MHz run: operating point {'converged' if ok else 'failed'} with '{option or 'no option'}'")
+        if ok:
+            break
+    else:
+        raise CoreBenchError("the 528 MHz run failed with every operating-point option")
+    printed = dict(re.findall(r"^(first_f_mhz|itail_ua) = (\S+)$", output, re.M))
+    if len(printed) != 2:
+        raise CoreBenchError("the 528 MHz run printed no first_f_mhz or itail_ua")
+    itail = float(printed["itail_ua"]) * 1e-6
+    frequencies = {}
+    for name, supply in (("low", nominal - SUPPLY_STEP), ("high", nominal + SUPPLY_STEP)):
+        for attempt, option in enumerate(STRATEGIES):
+            ok, _ = session(folder, f"{name}{attempt}", supply_deck(head, name, supply, itail, option), header, netlist)
+            if ok:
+                frequencies[name] = ring_frequency(Path(folder) / f"{name}{attempt}" / f"{name}.txt")
+                log(f"{name} supply run: operating point with '{option or 'no option'}'")
+                break
+            log(f"{name} supply run: operating point failed with '{option or 'no option'}'")
+        else:
+            raise CoreBenchError(f"the {name} supply run failed with every operating-point option")
+    record = read_waveform(Path(folder) / main / WAVEFORM)
+    return [("first_f_mhz", float(printed["first_f_mhz"])), ("itail_ua", itail * 1e6)] + figures(
+        record, frequencies["low"], frequencies["high"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m badringsizer.corebench")
     parser.add_argument("waveform", nargs="?", default=WAVEFORM, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--command", action="store_true",
+                        help="run the bench's sessions under 'signoff run' ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result = figures(read_waveform(folder / args.waveform), ring_frequency(folder / LOW_WAVEFORM),
-                         ring_frequency(folder / HIGH_WAVEFORM))
+        if args.command:
+            if "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+                raise CoreBenchError("no $SIGNOFF_HEADER or $SIGNOFF_NETLIST: run under 'signoff run'")
+            result = command(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                             Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ.get("SIGNOFF_VDD", "1.2")),
+                             log=lambda line: print(f"corebench: {line}", file=sys.stderr))
+        else:
+            result = figures(read_waveform(folder / args.waveform), ring_frequency(folder / LOW_WAVEFORM),
+                             ring_frequency(folder / HIGH_WAVEFORM))
     except CoreBenchError as error:
         print(f"corebench: {error}", file=sys.stderr)
         return 1
     for name, value in result:
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

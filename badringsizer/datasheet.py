@@ -29,7 +29,7 @@ def parse(text, source):
 
 
 def collect(bench, run=RUN):
-    """{(corner, temp): {name: [values]}} from the run folders of one bench, deck and post outputs together."""
+    """{(corner, temp): {name: [values]}} from the run folders of one bench: deck, post script or command."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise DatasheetError(f"{folder} is missing; run 'make signoff' to make it")
@@ -39,7 +39,7 @@ def collect(bench, run=RUN):
         if not match:
             continue
         figures = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = entry / log
             if path.is_file():
                 for name, values in parse(path.read_text(errors="replace"), path).items():
@@ -111,13 +111,23 @@ CONTROL_COLUMNS = [
     ("I at 0.35 V (uA)", "i_035_ua", 2), ("I at 0.6 V (uA)", "i_060_ua", 2), ("I at 0.85 V (uA)", "i_085_ua", 2),
 ]
 CONTROL_ROWS = ("control_step", "control_span", "control_supply", "control_fixed_share", "control_monotonic")
-BENCHES = {"core": ("Core", CORE_COLUMNS, CORE_ROWS), "control": ("Control", CONTROL_COLUMNS, CONTROL_ROWS)}
+TUNE_COLUMNS = [
+    ("code", "band_code", 0), ("f at 0.6 V (MHz)", "f_cal_mhz", 1), ("f at 0.35 V (MHz)", "f_low_mhz", 1),
+    ("f at 0.85 V (MHz)", "f_high_mhz", 1), ("Kvco at 495 / 528 MHz (MHz/V)", "kvco_mhz_per_v", 0),
+    ("vctrl at 528 MHz (V)", "vctrl_528_v", 3), ("f there (MHz)", "f_lock_mhz", 1), ("current (mA)", "idd_ma", 3),
+    ("pushing 1.1-1.2 / 1.2-1.3 V (%/V)", "pushing_pct_per_v", 2), ("I/Q error (deg)", "iq_error_deg", 2),
+    ("drift (%)", "drift_pct", 2),
+]
+TUNE_ROWS = ("tuning_low", "tuning_high", "supply_current", "pushing", "kvco", "iq_error_corners", "tune_settled",
+             "tune_lock")
+BENCHES = {"core": ("Core", CORE_COLUMNS, CORE_ROWS), "control": ("Control", CONTROL_COLUMNS, CONTROL_ROWS),
+           "tune": ("Tune", TUNE_COLUMNS, TUNE_ROWS)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m badringsizer.datasheet")
     parser.add_argument("--run", default=str(RUN))
-    parser.add_argument("--limits", nargs="+", default=["signoff/ring_vco.toml"])
+    parser.add_argument("--limits", nargs="+", default=["signoff/ring_vco.toml", "signoff/ring_vco.limits.toml"])
     parser.add_argument("--bench", choices=sorted(BENCHES), default="core")
     args = parser.parse_args(argv)
     title, columns, rows = BENCHES[args.bench]

@@ -228,7 +228,8 @@ def size(targets=None):
     core_devices = replica.size(delay_cell["devices"], replica_half, snap(swing_segment, 0.1), mirror_drop, itail,
                                 t.compensation_side)
     core = {
-        "ports": ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"],
+        "ports": ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n", "vnb",
+                  "vcb"],
         "devices": core_devices,
     }
 

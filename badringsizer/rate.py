@@ -19,7 +19,17 @@ Vdd vdd 0 1.2
 Iref ibias 0 20u
 Itl vdd itail {itail}
 Ikick 0 o1p pulse(0 50u 0.2n 0.1n 0.1n 0.3n 1)
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n {cell}
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n vnb vcb {cell}
+* what ring_vco hangs on each ring node and the core's MIM gave up (python -m badringsizer size, converter_cap):
+* two converter inputs of 8.6 fF and 14.8 fF of wiring
+Cc1p o1p 0 32f
+Cc1n o1n 0 32f
+Cc2p o2p 0 32f
+Cc2n o2n 0 32f
+Cc3p o3p 0 32f
+Cc3n o3n 0 32f
+Cc4p o4p 0 32f
+Cc4n o4n 0 32f
 .control
 set num_threads=1
 tran {step} {stop}n
@@ -45,6 +55,8 @@ def measure(netlist, stop_ns=20, itail=37.5e-6, step="5p", cell="ring_core"):
         raise RateError(missing(netlist))
     if shutil.which("ngspice") is None:
         raise RateError("ngspice not found")
+    if cell == "ring_vco":
+        return measure_vco(netlist, stop_ns, step)
     kit = kit_path() / "libs.tech/ngspice/.spiceinit"
     with tempfile.TemporaryDirectory(prefix="rate_") as folder:
         shutil.copy(kit, folder)
@@ -65,5 +77,30 @@ def measure(netlist, stop_ns=20, itail=37.5e-6, step="5p", cell="ring_core"):
         frequency, current = float(printed["f_mhz"]), float(printed["idd_ma"])
     except ValueError:
         raise RateError(f"the ring did not oscillate for five periods in {stop_ns} ns") from None
+    return {"seconds_per_ns": elapsed / stop_ns, "seconds": elapsed, "simulated_ns": stop_ns,
+            "f_mhz": frequency, "idd_ma": current}
+
+
+def measure_vco(netlist, stop_ns, step, code=8, vctrl=0.6):
+    """The whole VCO on the tune bench's deck, one run from its operating point at tt, 27 C."""
+    from . import kit, tunebench
+    run = tunebench.Run(vctrl, 1.2, stop_ns * 1e-9)
+    root = kit.kit_path() / "libs.tech/ngspice/models"
+    with tempfile.TemporaryDirectory(prefix="rate_") as folder:
+        header = Path(folder) / "header.spice"
+        header.write_text("* tt\n" + "".join(f".lib {root / library} {section}\n"
+                                             for library, section in kit.model_sections({"process": "tt"}))
+                          + ".temp 27\n.param vdd=1.2\n")
+        start = time.monotonic()
+        try:
+            record, = tunebench.simulate(folder, "rate", [run], code, header, netlist, step, log=lambda line: None)
+        except tunebench.TuneBenchError as error:
+            raise RateError(str(error)) from None
+        elapsed = time.monotonic() - start
+    frequency, _ = tunebench.run_frequency(record, run)
+    if frequency is None:
+        raise RateError(f"the ring did not oscillate for three periods in {stop_ns} ns")
+    periods = int((run.length - tunebench.START) * frequency * 1e6) - 1
+    current = tunebench.supply_current(record, run.window, periods)
     return {"seconds_per_ns": elapsed / stop_ns, "seconds": elapsed, "simulated_ns": stop_ns,
             "f_mhz": frequency, "idd_ma": current}

@@ -9,6 +9,7 @@ from . import gmid
 BIAS_CURRENT = 20e-6          # the ibias pin
 BIAS_REFERENCE = (4.0, 0.5)   # MPB1, the ibias diode, W and L in um
 VCN_SHARE = 4                 # the cascode-bias branch is a quarter of one cell's tail stack
+BIAS_DIODE = (4.0, 2.0)       # MNB (W, L in um): its vnb biases every NMOS copy of ibias in the VCO
 VCN_COPY = 1                  # of the itail reference
 
 # Gate capacitance of a strongly inverted device, per um2 of channel. The kit's LV oxide gives about
@@ -75,7 +76,7 @@ def size(cell, half, swing_segment, mirror_drop, itail, compensation_side):
         # MSU2 is a scaled copy of MNB, so it lets vcp go only once vnb is within about 90 mV of its final value
         "MSU1": mos(nmos, 1.0, 0.5), "MSU2": mos(nmos, 0.5, 2.0), "MSU3": mos(pmos, 0.15, 5.0),
         # VNB DIODE AND SWING REFERENCE, BOTH WITH REGULATED CASCODES
-        "MNBC": mos(nmos, 4.0, 1.0), "MNB": mos(nmos, 4.0, 2.0),
+        "MNBC": mos(nmos, 4.0, 1.0), "MNB": mos(nmos, *BIAS_DIODE),
         "MBN": mos(nmos, 4.0, 0.3), "MPBN": mos(pmos, 0.5, 0.5),
         "RS1": dict(segment), "RS2": dict(segment), "RS3": dict(segment), "RS4": dict(segment),
         "MNSC": mos(nmos, 4.0, 1.0), "MNS": mos(nmos, 4.0, 2.0),

@@ -4,7 +4,7 @@ Vbias sup 0 {vdd}
 
 * tail bias: a copy of the ring core's diode MNB at its 20 uA
 Ibias sup vbn 20u
-XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
 
 Vinp inp 0 sin({vdd - 0.1} 0.0875 528meg)
 Vinn inn 0 sin({vdd - 0.1} -0.0875 528meg)

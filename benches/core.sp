@@ -10,7 +10,17 @@ Vdd vdd 0 pwl(0 {supply} 20n {supply} 20.1n {supply + 0.05 * stair})
 Iref ibias 0 20u
 Itl vdd itail {itail_set}
 Ikick 0 o1p pulse(0 50u 0.2n 0.1n 0.1n 0.3n 1)
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n vnb vcb ring_core
+* what ring_vco hangs on each ring node and the core's MIM gave up (python -m badringsizer size, converter_cap):
+* two converter inputs of 8.6 fF and 14.8 fF of wiring
+Cc1p o1p 0 32f
+Cc1n o1n 0 32f
+Cc2p o2p 0 32f
+Cc2n o2n 0 32f
+Cc3p o3p 0 32f
+Cc3n o3n 0 32f
+Cc4p o4p 0 32f
+Cc4n o4n 0 32f
 
 .control
 set num_threads=1
@@ -34,6 +44,12 @@ reset
 * SCALED TO 528 MHZ, 50 MV STEP AT 20 NS
 tran 20p 34n
 wrdata core.txt v(vdd) v(o1p) v(o1n) v(xdut.lrep) v(xdut.rep) v(xdut.vsref) i(Vdd)
+
+* SUPPLY RUNS
+* python -m badringsizer.corebench --command runs these two as sessions of their own. signoff's RC netlist of
+* the core differs from one extraction to the next, and on some of them a fresh operating point at 1.1 or 1.3 V
+* failed only with .option noopiter (tt -40 C), on others only without it (sf 27 C, ff 85 C); each session
+* tries both in turn.
 let low_supply = nominal - 0.1
 let high_supply = nominal + 0.1
 set high_value = $&high_supply
@@ -50,5 +66,6 @@ reset
 * 1.3 V
 tran 20p 20n
 wrdata high.txt v(o1p) v(o1n)
+* END OF SUPPLY RUNS
 .endc
 .end

@@ -34,7 +34,7 @@ The dummy keeps M1 to M9, without the output inverters. Without the output stage
 Testbench ``converter``
 -----------------------
 
-``benches/converter.sp`` drives the extracted converter with a 528 MHz differential sine of 0.175 V single-ended peak-to-peak around ``vdd`` - 0.1 V, the weakest ring swing seen, biases ``vbn`` from a kit diode carrying 20 uA and loads ``out`` with 20 fF. Its rows are stretch rows. The run below is ``signoff run signoff/ring_vco.toml`` on this landing's configuration, 1.2 V.
+``benches/converter.sp`` drives the extracted converter with a 528 MHz differential sine of 0.175 V single-ended peak-to-peak around ``vdd`` - 0.1 V, the weakest ring swing seen, biases ``vbn`` from a copy of the core's diode ``MNB`` (4 um / 2 um) carrying 20 uA and loads ``out`` with 20 fF. Its rows are stretch rows. The run below is ``signoff run signoff/ring_vco.toml`` on this landing's configuration, 1.2 V, with ``M5`` at 2 um / 2 um.
 
 .. list-table:: Extracted converter, limits duty 45 to 55 %, swing at least 95 %, current at most 40 uA, delay at most 900 ps, input capacitance at most 10 fF
    :header-rows: 1
@@ -47,33 +47,35 @@ Testbench ``converter``
      - input cap (fF)
    * - tt
      - -40 / 27 / 85
-     - 50.3 / 48.7 / 48.3
-     - 997 / 983 / 974
-     - 39.1 / 40.5 / 41.9
-     - 8.6 / 8.6 / 8.5
+     - 50.2 / 48.7 / 48.2
+     - 998 / 995 / 996
+     - 39.1 / 40.0 / 40.9
+     - 8.8 / 8.7 / 8.6
    * - ss
      - -40 / 27 / 85
-     - 52.6 / 50.1 / 49.3
-     - 1158 / 1139 / 1124
-     - 36.6 / 37.9 / 39.2
-     - 8.5 / 8.4 / 8.4
+     - 52.1 / 49.9 / 49.1
+     - 1136 / 1132 / 1130
+     - 37.3 / 38.2 / 39.0
+     - 8.8 / 8.7 / 8.6
    * - ff
      - -40 / 27 / 85
-     - 47.4 / 46.8 / 47.1
-     - 868 / 858 / 853
-     - 41.9 / 43.5 / 45.0
-     - 8.9 / 8.8 / 8.7
+     - 47.7 / 47.0 / 47.3
+     - 886 / 886 / 891
+     - 41.1 / 42.2 / 43.3
+     - 9.0 / 8.8 / 8.7
    * - sf
      - -40 / 27 / 85
-     - 57.0 / 54.6 / 53.8
-     - 1003 / 993 / 987
-     - 39.0 / 40.6 / 42.0
-     - 8.3 / 8.2 / 8.2
+     - 56.4 / 54.8 / 54.3
+     - 996 / 999 / 1003
+     - 39.3 / 40.4 / 41.4
+     - 8.5 / 8.4 / 8.3
    * - fs
      - -40 / 27 / 85
-     - 45.0 / 44.3 / 44.0
-     - 961 / 950 / 946
-     - 39.0 / 40.6 / 42.0
-     - 9.1 / 8.9 / 8.8
+     - 44.6 / 43.6 / 42.9
+     - 967 / 966 / 970
+     - 38.7 / 39.8 / 40.7
+     - 9.3 / 9.1 / 8.9
 
-The output reaches both rails at every point. The duty cycle leaves 45 to 55 % at sf, -40 C and at fs, 27 and 85 C, and the current passes 40 uA at 9 of the 15 points, up to 45 uA at ff and 85 C. Extraction adds 3 to 6 fF on every inner node, which moved the delay from about 600 ps on the schematic to about 1 ns, so the delay row misses wherever the corner is not fast. The I/Q figure takes the mean of the rising and falling crossings, which cancels a duty error common to both converters of a pair to first order. Two ways to close the gap remain: weak inverters cross-coupling ``ip`` and ``in`` inside ``ring_vco``, or less wiring on the inner nodes. Mismatch was not simulated.
+The output reaches both rails. The duty cycle leaves 45 to 55 % at sf, -40 C and at fs, 27 and 85 C (42.9 to 56.4 %), and the current passes 40 uA at 8 of the 15 points, up to 43.3 uA at ff and 85 C. Extraction adds 3 to 6 fF on every inner node, which moved the delay from about 600 ps on the schematic to about 1 ns, so the delay row misses wherever the corner is not fast. The I/Q figure takes the mean of the rising and falling crossings, which cancels a duty error common to both converters of a pair to first order. Two ways to close the gap remain: weak inverters cross-coupling ``ip`` and ``in`` inside ``ring_vco``, or less wiring on the inner nodes. Mismatch was not simulated.
+
+The first drawn tail ``M5`` was 2 um / 0.5 um, sized against a 4 um / 0.5 um diode, while the core's ``vnb`` comes from a 4 um / 2 um diode. In the whole cell each tail then carried about 40 uA (review finding W1). ``M5`` now copies ``MNB``'s length, and the sizer takes both from one constant.

@@ -3,7 +3,7 @@ Design review findings
 
 The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. A second round reviewed the two-loop replica bias (findings R13 to R17 of that document). This page keeps our own record of those findings, of the findings of our own runs, and of a review of the bias as drawn. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
 
-So far we have the delay cell, the two-loop ring core, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, and signoff's drc, lvs and pex), the sizer's hand sizing, and the ``core``, ``crossing``, ``pnoise``, ``converter`` and ``control`` testbenches. The whole ``ring_vco`` cell, the tune, iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+So far we have the whole ``ring_vco`` cell and its parts: the delay cell, the two-loop ring core, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, and signoff's drc, lvs and pex). We also have the sizer's hand sizing and the ``core``, ``crossing``, ``pnoise``, ``converter``, ``control`` and ``tune`` testbenches. The iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
 
 Findings
 --------
@@ -21,22 +21,22 @@ Findings
      - The frequency at a fixed ``vctrl`` scales as 1 / (R^2 C), because both the swing and the tail current come through rppd. From ss at 85 C to ff at -40 C that is a spread of 1.91, more than the 1.71 span of three 8 % bits, so no code centres the curve at ss and 85 C.
      - serious
      - A four-bit multiplying DAC, the cell ``band_dac``, scales the whole reference current of ``vi_converter``, so frequency and Kvco move together. Its 16 codes form an equal-ratio series of 5.76 % steps, span 2.317.
-     - The project rows control_step and control_span of the ``control`` testbench on the extracted pair at 15 points (largest step 5.794 %, smallest span 2.309). The rows tuning_low, tuning_high and kvco wait for the ``ring_vco`` cell and the tune testbench; the sizer's first cut meets them on paper (worst margin +10.9 %, ``python -m badringsizer vi``).
+     - The project rows control_step and control_span of the ``control`` testbench on the extracted pair at 15 points (largest step 5.794 %, smallest span 2.309). The locked rows tuning_low, tuning_high and kvco on the tune testbench of the extracted ``ring_vco`` at 15 points: 320 to 367 MHz at 0.35 V, 691 to 734 MHz at 0.85 V, Kvco 676 to 848 MHz/V, with codes 2 to 10.
    * - R2
      - At ss and -40 C the converter falls from about 0.42 V to 0.33 V of Vgs between 0.6 V and 0.35 V of ``vctrl``, with 8.6 times less current. Under the Kvco ceiling the lower half of the window tunes at most 90 MHz, against the 103 MHz needed, and tuning_low fails.
      - serious
      - The multiplying DAC of R1 keeps the curve shape at every code. The fixed share (6 uA) and the degeneration (28 kohm) are chosen on the core's measured tuning law; at ss and -40 C the drawn pair gives 18.3, 31.2 and 47.9 uA at 0.35, 0.6 and 0.85 V (code 8).
-     - The printed rows control_current_035, _060 and _085 on the extracted pair at 15 points; the first cut leaves f(0.35 V) at 343 MHz at ss and -40 C on paper. The tuning_low row waits for the tune testbench.
+     - The printed rows control_current_035, _060 and _085 on the extracted pair at 15 points; the tune testbench gives 344 MHz at 0.35 V at ss and -40 C, and tuning_low is met at 15 points (worst 367 MHz at tt and 85 C).
    * - R3
      - The I/Q budget left out the converters. Measured at one crossing after them, their offsets add about 4 degrees at 3 sigma, and 5 fF more on the wire that closes the ring gives -0.9 degrees.
      - serious
      - The figure is the lag of the fundamental, taken as the mean of the rising and falling differential crossings, which cancels converter offsets to first order. The budget is split by RSS (cells 1.1 degrees, converters 0.6, wiring 0.2), and converter gates are counted in the load. The four cells are placed two by two in the ring core layout.
-     - Not yet covered. Planned: iq_error with 40 samples, iq_error_corners, a unit test of the lag measurement on synthetic edges with known lag and offset, and the quad_cap_doubled fault.
+     - iq_error_corners on the tune testbench at 15 points (-0.32 to -0.17 degrees, without mismatch), and ``tests/test_tune.py``, which gives the lag of synthetic edges with a known lag and converter offset back. Not yet covered: iq_error with 40 samples and the quad_cap_doubled fault.
    * - R4
      - At about 0.8 s per simulated ns for the whole cell, the planned testbenches need hours of CI on two cores, and a 5 us phase-noise record runs past the 30-minute limit of one run.
      - serious
      - Every testbench has a budget in simulated ns, with one or two transients per point on staircases of about 12 ns plateaus, iq samples started from the stored code and ``vctrl``, phase noise from about 300 cycles of period jitter and closed-loop runs started by .ic. The rate of the extracted core is measured first.
-     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget: ``core`` 90 ns, ``crossing`` none (DC), ``pnoise`` 600 ns, about 287 periods of jitter. ``.ci/run`` prints its wall time and the core count, which are read at each review. Budgets of the testbenches not built yet are not yet covered.
+     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget: ``core`` 94 ns, ``crossing`` none (DC), ``pnoise`` 600 ns, about 287 periods of jitter. ``.ci/run`` prints the wall time of each configuration and the core count, which are read at each review. The tune testbench's budget is 402 ns a point (``tunebench.point_ns``); the whole cell runs at about 0.7 s per simulated ns with capacitance only. Budgets of the iq and startup testbenches are not yet covered.
    * - R5
      - Halving only the ring tails leaves the replica, ``vbp`` and the load resistance as they were. The ring runs at half current and half swing with the same delay, so tail_w_halved fails neither tuning_high nor supply_current.
      - serious
@@ -56,12 +56,12 @@ Findings
      - The ``ibias`` copy under the swing resistor and the PMOS fold from the V-to-I converter have drains that follow ``vdd``. Uncascoded at L = 0.5 um, each gives 10 to 20 %/V of pushing, and the DAC outputs add the same.
      - serious
      - Every supply-facing current path is cascoded and held to a budget of 0.5 %/V. In the ring core the tail mirror and the ``ibias`` copy are cascoded. In ``vi_converter`` a self-cascode (``MVC``, gate on ``vctrl``) holds the converter's drain, and in ``band_dac`` a regulated cascode (``MO`` with the booster ``MBO``) holds the branches' drains.
-     - The project row control_supply: missed at all 15 points, +0.50 to +1.14 %/V, worst at ss and -40 C (listed in ``signoff/pending``; finding C1). The reference alone moves +0.43 to +0.70 %/V. The locked pushing row waits for the tune testbench.
+     - The project row control_supply: missed at all 15 points, +0.50 to +1.14 %/V, worst at ss and -40 C (listed in ``signoff/pending``; finding C1). The reference alone moves +0.43 to +0.70 %/V. The locked pushing row on the whole cell: +1.16 to +5.13 %/V, missed at one slope, fs and 85 C (finding W4).
    * - R9
      - The 20 fF pin alone takes 12.7 uA at 528 MHz, and a two-inverter taper switches about 50 fF, so each converter needs about 40 uA rather than 25.
      - minor
      - Four converters at 40 uA on cells 1 and 3, and dummy input stages at 10 uA on cells 2 and 4. The drawn converter takes 36.6 to 45.0 uA over the 15 points, and its dummy about 21 uA, because it keeps the stage that sets the input's Miller load.
-     - The stretch row converter_current of the ``converter`` testbench (over 40 uA at 9 of 15 points). supply_current at ss and 85 C waits for the ring_vco cell.
+     - The stretch row converter_current of the ``converter`` testbench (over 40 uA at 8 of 15 points), and the locked supply_current on the whole cell: 1.155 to 1.342 mA, worst at ss and 85 C.
    * - R10
      - A symmetric netlist ramped with its supply stays balanced, and growth from a rounding-level seed takes about 57 ns, past the 50 ns of the startup row.
      - minor
@@ -76,7 +76,7 @@ Findings
      - Mismatch samples run only at tt and 27 C, so the I/Q row says nothing of the other 14 points.
      - minor
      - The binding row iq_error_corners takes the same lag without mismatch at all 15 points from the tune testbench.
-     - Not yet covered. Planned: iq_error_corners.
+     - iq_error_corners at 15 points: -0.32 to -0.17 degrees.
    * - R13
      - With two loops, halving the ring tails and the half replica's tail is absorbed: OTA B raises ``vtn`` until the narrower tails carry the same current.
      - serious
@@ -101,7 +101,7 @@ Findings
      - The supply-current margin is 2 %, not 10 %.
      - minor
      - The budget is rebuilt from measured currents and held to 1.35 mA at the worst point.
-     - The stretch row core_current prints the core at 15 points: 0.90 to 1.15 mA (1.02 mA at tt), over the plan's 0.97 mA for the core with the load replica and OTA B. Not yet covered for the whole cell (B1).
+     - The stretch row core_current prints the core at 15 points, over the plan's 0.97 mA for the core with the load replica and OTA B. The whole cell draws 1.155 to 1.342 mA on the tune testbench, 10.5 % under the 1.5 mA row at its worst point (B1).
 
 Findings of the first runs
 --------------------------
@@ -200,8 +200,8 @@ One reviewer with no part in the design read the locked specification, the plan,
    * - B1
      - The core's 1.05 mA with the V-to-I converter and DAC (80 uA), four converters, four dummy inputs and ``ibias`` comes to 1.38 to 1.41 mA at tt and about 1.6 mA at ss and 85 C, over the 1.5 mA row.
      - serious
-     - Not fixed yet. Candidates: the cascode-bias branch at a quarter of ``itail`` (its 1:1 copy costs 75 uA; a quarter made ``vcn`` too slow on supply steps), less current in ``MPD``, and node capacitance traded for tail current. To be settled with the whole cell.
-     - The stretch row core_current (1.15 mA at ss and 85 C); supply_current waits for the tune testbench.
+     - The estimate held the converters' tails at 10 uA; drawn, they carried 40 uA (finding W1). With that fixed the whole cell meets the row, so the candidates (the cascode-bias branch at a quarter of ``itail``, less current in ``MPD``) were not needed.
+     - supply_current on the tune testbench at 15 points: 1.155 to 1.342 mA, worst at ss and 85 C.
    * - B2
      - Away from the 528 MHz current the load replica's gain changes: at 0.6 times ``itail`` both loops lose margin at -40 C.
      - serious
@@ -220,8 +220,8 @@ One reviewer with no part in the design read the locked specification, the plan,
    * - B5
      - A step of ``vctrl`` across the window moves ``va`` by 0.14 to 0.22 V, which OTA A slews at about 6 mV/ns, 24 to 38 ns, against plateaus sized from the 6 to 11 ns small-signal settling.
      - serious
-     - Not fixed yet. The tune testbench must size its plateaus from its largest step or the bias gets a slew boost.
-     - Not yet covered (tune testbench not built).
+     - The tune testbench starts each figure from its own operating point, so it has no plateau to size (finding W3). The slew stays for the closed loop.
+     - tune_settled on the tune testbench (largest drift of a window 0.057 %). The closed loop is not yet covered.
    * - B6
      - The load replica's mismatch (3 % sigma of current at tt) moves the iq samples' frequency by more than the 2 % check.
      - minor
@@ -230,8 +230,8 @@ One reviewer with no part in the design read the locked specification, the plan,
    * - B7
      - The core's pushing already exceeds its 2 %/V budget at hot corners, and the V-to-I fold and DAC add theirs.
      - minor
-     - The remainder is the input pairs' body effect; the plan's split of the 5 %/V row stands until the whole cell is measured.
-     - core_pushing (listed misses); the locked pushing row waits for the tune testbench.
+     - The remainder is the input pairs' body effect. Measured on the whole cell, the converters add about 1.8 %/V more (finding W4).
+     - core_pushing and the locked pushing row (+5.13 %/V at fs and 85 C), both listed in ``signoff/pending``.
    * - B8
      - ``MNPD`` is in triode at ss with 1.25 times the current, and the boosters' pull-ups have 40 to 130 mV at ss and -40 C.
      - minor
@@ -240,13 +240,13 @@ One reviewer with no part in the design read the locked specification, the plan,
    * - B9
      - The bias capacitors take about 2950 um2 of MIM with the ring loads; the whole cell would be 8000 to 9500 um2 against 10000.
      - minor
-     - The core is 5641 um2. With the control cells drawn, the cells alone come to 10548 um2 (finding C2).
-     - The area row, not yet covered.
+     - The core is 5641 um2, and the whole cell 12144 um2 (findings C2 and W5).
+     - The area row, listed in ``signoff/pending`` with its figure.
    * - B10
      - The tail faults must halve only the current-setting device of the load replica's sink, not its cascode, booster, the ``itail`` diode, the ``vcn`` copy or the preset's detector.
      - minor
      - ``badringsizer/tailfault.py`` picks exactly the ring and half-replica tails and ``MSI``.
-     - ``tests/test_tailfault.py``; the fault entries come with the whole cell.
+     - ``tests/test_tailfault.py``. The fault entries are not built yet.
 
 Checked by the reviewer and no fault: replica_feedback_open still fails pushing (``va`` rails high, ``vbp`` settles at 0.10 to 0.26 V and the frequency stops following ``vctrl``); quad_cap_doubled is unaffected; the two loops form a cascade, ``vtn`` never feeds back into the swing loop. Not checked: OTA poles, the current loop at low ``itail`` (since measured, B2), extraction.
 
@@ -273,7 +273,7 @@ Found in our own runs of the V-to-I converter and the band DAC (Control input in
      - The cells of the whole VCO come to 10548 um2 before its wiring, over the 10000 um2 of the area row. The control cells take 3812 um2 of it.
      - serious
      - None yet. The DAC's mirror is sized for the mismatch row, which it meets with 0.04 % to spare, so it cannot shrink much; ``MVC`` (512 um2 of gate) and the core's compensation capacitors (2 x 1156 um2) are the places to look when the whole cell is drawn.
-     - The area row, which waits for the ``ring_vco`` cell.
+     - The area row: the whole cell is 12144 um2 (finding W5).
    * - C3
      - The sizer's predicted output current reads 16.1 % over the extracted pair at ff, 85 C and 0.35 V, past the 15 % the issue allows.
      - minor
@@ -282,6 +282,56 @@ Found in our own runs of the V-to-I converter and the band DAC (Control input in
    * - C4
      - ``vi_converter`` and ``band_dac`` take ``vnb`` and ``vcb`` from the core, which has them as inner nets only.
      - minor
-     - ``ring_core`` must bring both out as ports when the ``ring_vco`` cell is drawn; the control testbench makes them as the core does.
-     - The ``ring_vco`` cell, listed under ``unbuilt:`` in ``signoff/pending``.
+     - ``ring_core`` brings both out as ports, and ``ring_vco`` wires them to both cells and the converters' tails.
+     - lvs of ``ring_core`` (14 ports) and ``ring_vco`` in ``signoff run signoff/ring_vco.toml``.
 
+
+Findings of the whole cell
+--------------------------
+
+Found while the whole ``ring_vco`` cell was joined and its tune testbench written (Whole cell in *Ring VCO*):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The converters' tail ``M5`` (2 um / 0.5 um) was sized against the 4 um / 0.5 um diode of the converter testbench, but in the cell its gate is the core's ``vnb``, whose diode ``MNB`` is 4 um / 2 um. Each tail then carried about 40 uA in place of 10 uA: on the schematic at tt a converter drew 61 uA and a dummy 47 uA, and the first tune run read 1.57 mA at tt, 27 C.
+     - serious
+     - ``M5`` is now a copy of ``MNB`` at half its width (2 um / 2 um). The sizer takes both from one constant, ``BIAS_DIODE`` in ``badringsizer/replica.py``, and the converter testbench's diode copies ``MNB`` too.
+     - The supply_current row of the tune testbench at 15 points, and ``tests/test_converter.py``, which holds ``M5`` and the predicted current against ngspice.
+   * - W2
+     - The whole cell's wiring adds 13.7 to 15.4 fF to each ring node (extraction of ``ring_vco``), about 8 % of the node, so the ring needs about 8 % more current for 528 MHz.
+     - minor
+     - The MIM now gives up the converters' inputs (2 x 8.6 fF) and that wiring (14.8 fF): 6.2 um square, 58.7 fF. The core's testbenches hang 32 fF on each ring node in its place.
+     - The tune testbench; the core testbench at 15 points (core_frequency, core_current).
+   * - W3
+     - A staircase of ``vctrl`` in one transient does not settle within 20 ns: after a 50 mV step the frequency still moved by several percent at the end of the plateau (schematic, tt). The DAC mirror's gate ``vrp`` (about 4.5 pF on the 20 to 50 uA reference) and the slew of review finding B5 are the slow parts.
+     - minor
+     - The tune testbench starts every figure from its own operating point, so no figure waits on a step. The closed loop will see the slow pole, which is far above its bandwidth.
+     - The project row tune_settled (largest drift of the period across a measuring window at most 0.5 %).
+   * - W4
+     - The converters' input capacitance changes with ``vdd``: at fs and 85 C on the schematic the whole cell pushes +6.1 and +5.4 %/V, the same cell with 17.2 fF ideal capacitors in place of the converters +4.3 and +3.6 %/V. Ideal 10 uA tails in the converters made it worse (+7.2 %/V), so the tail current is not the cause. With the core's body effect (+2.8 %/V at hot corners) and the control pair (+0.8 %/V of current) the locked pushing row misses at one slope.
+     - serious
+     - None yet. Candidates: a narrower input pair in the converters (half the capacitance, at the cost of delay, which already misses its stretch row), or a cascode between the input pair and its load so that the Miller part no longer follows ``vdd``.
+     - The pushing row of the tune testbench, listed in ``signoff/pending`` with its figure.
+   * - W5
+     - The whole cell is 12144 um2 (231.7 um x 52.4 um), against 10000 um2. The core's height sets the row, and the control cells and the converters stand beside it.
+     - serious
+     - None yet (finding C2 lists the places to look).
+     - The area row, listed in ``signoff/pending`` with its figure.
+   * - W6
+     - signoff's RC extraction of ``ring_core`` gives a different netlist from one run to the next on the same GDS, and on some of them the core testbench's operating point at 1.1 or 1.3 V failed (sf 27 C, then tt -40 C, then ff 85 C), which voided those runs.
+     - minor
+     - The core testbench runs as ``python3 -m badringsizer.corebench --command``: each supply run is a session that tries its operating point without and then with ``.option noopiter``, which between them converged on every failing netlist kept. A supply staircase in one transient was tried and not kept (W3's slow settling).
+     - ``tests/test_corebench.py`` (a retry on the second option, and a failure with both); the core rows at 15 points in each sign-off run.
+   * - W7
+     - Wire resistance in ``ring_vco`` lowers Kvco by 42 and 53 MHz/V at tt, 27 C, and the kvco row keeps only 51.7 MHz/V of margin at its worst point (848 MHz/V at sf and -40 C), under the twice-the-difference the plan asks of every tuning row.
+     - minor
+     - None yet. The difference moves Kvco away from 900 MHz/V, so the row itself holds with resistance; a converter with a flatter curve at cold corners (more degeneration) would restore the margin.
+     - ``make rc-check``, which ends with 1 on it; ``doc/rc_check.rst`` holds the figures.

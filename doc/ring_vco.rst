@@ -1,7 +1,7 @@
 Ring VCO
 ========
 
-The ring core holds the four delay cells of the 528 MHz VCO and the two-loop replica bias that sets their loads and tails. It is drawn, laid out and judged by ``signoff`` as the cell ``ring_core``. The V-to-I converter and the band DAC, which make its reference current, are cells of their own (section Control input, at the end). The whole ``ring_vco`` cell that joins them with the CML-to-CMOS converters is not built yet, so the core's testbenches take the reference as a current into the pin ``itail``.
+The 528 MHz VCO is the cell ``ring_vco``. It joins the ring core, which holds the four delay cells and the two-loop replica bias that sets their loads and tails, the V-to-I converter and the band DAC, which make the core's reference current, and four CML-to-CMOS converters with four dummy inputs. Each part is drawn, laid out and judged by ``signoff`` as a cell of its own, and so is the whole (section Whole cell, at the end). The core's own testbenches take the reference as a current into the pin ``itail``.
 
 Circuit
 -------
@@ -45,6 +45,12 @@ Start-up: ``vcp`` (the PMOS cascode bias) and ``vnb`` (the NMOS bias from ``ibia
    * - o1p to o4n
      - output
      - the eight ring nodes; I is cell 1, Q is cell 3
+   * - vnb
+     - output
+     - NMOS bias, the gate of the 20 uA diode ``MNB`` (4 um / 2 um), for the control cells and the converters' tails
+   * - vcb
+     - output
+     - NMOS cascode bias (5 uA in ``MNCB``), for the V-to-I converter's fixed share
 
 The layout also labels ``vbp``, ``vtn``, ``vcn``, ``rep``, ``lrep``, ``vsref`` and ``va`` in the top cell, where the testbenches probe them.
 
@@ -61,9 +67,9 @@ Sizing
 
 - The stage delay is td = 1 / (2 N f) = 236.7 ps for N = 4 and 528 MHz, and the node capacitance is C = td Itail / (k Vsw), with k = 0.50 taken from a schematic run.
 - The tail and its cascode are sized for a Vdsat of 0.12 V at tt and 27 C, and the input pair is widened until the crossing keeps 0.1 V above both at 1.1 V, ss and -40 C, with the pair's body effect.
-- The loads carry the full tail current at 0.4 V with ``vbp`` at 0.42 V, and the MIM takes what is left of C after the devices and 34 fF of layout capacitance.
+- The loads carry the full tail current at 0.4 V with ``vbp`` at 0.42 V, and the MIM takes what is left of C after the devices, 34 fF of the core's layout capacitance, two converter inputs (2 x 8.6 fF) and 14.8 fF of the whole cell's wiring to them.
 
-The layout share is calibrated on extractions. With the two-loop bias and wire resistance, the core ran at 510.9 MHz with 97.3 fF of MIM and 37.5 uA into ``itail``, which gives 34 fF a node. The MIM is now 7.8 um square (92.5 fF).
+The layout share is calibrated on extractions. With the two-loop bias and wire resistance, the core ran at 510.9 MHz with 97.3 fF of MIM and 37.5 uA into ``itail``, which gives 34 fF a node. The extraction of ``ring_vco`` adds 13.7 to 15.4 fF of wiring to each ring node. The MIM is now 6.2 um square (58.7 fF), and every testbench of the core alone hangs 32 fF on each ring node in place of what the whole cell adds.
 
 ``badringsizer/replica.py`` sizes the bias network. Most sizes are choices recorded in the code with their reason. The cascode-bias resistors follow from the drop above, and the supply current of the core follows from the mirror ratios: 1.045 mA at tt, of which the ring takes 0.6 mA, the half replica and the load replica 0.15 mA, the cascode-bias branch and the ``itail`` input 0.11 mA, and the OTAs, boosters, output stage and bias chain 0.18 mA.
 
@@ -90,7 +96,9 @@ The layout share is calibrated on extractions. With the two-loop bias and wire r
 Testbench ``core``
 ------------------
 
-``benches/core.sp`` runs the extracted core (wire resistance included) with 20 uA from ``ibias`` and kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns. A first 20 ns run at 37.5 uA gives the frequency, and ``itail`` is scaled by (528 MHz / f)^1.3, the law measured on the schematic core (frequency as ``itail`` to the power 0.76). Three more runs use that ``itail``: 34 ns at 1.2 V with a 50 mV, 100 ps step of ``vdd`` at 20 ns, and 20 ns each at 1.1 V and 1.3 V. Each run starts from its own operating point, so the pushing windows see no leftover of a supply step. The deck writes the waveforms, and ``python3 -m badringsizer.corebench`` prints the figures:
+``benches/core.sp`` runs the extracted core (wire resistance included) with 20 uA from ``ibias``, 32 fF on each ring node for the converters and their wiring, and kicks the ring with a 50 uA, 0.3 ns current pulse into ``o1p`` at 0.2 ns. A first 20 ns run at 37.5 uA gives the frequency, and ``itail`` is scaled by (528 MHz / f)^1.3, the law measured on the schematic core (frequency as ``itail`` to the power 0.76). Three more runs use that ``itail``: 34 ns at 1.2 V with a 50 mV, 100 ps step of ``vdd`` at 20 ns, and 20 ns each at 1.1 V and 1.3 V. Each run starts from its own operating point, so the pushing windows see no leftover of a supply step.
+
+signoff runs the deck through ``python3 -m badringsizer.corebench --command``, which runs the first two runs as one ngspice session and each supply run as a session of its own, then prints the figures. signoff's RC netlist of the core differs from one extraction of the same layout to the next, and on some of them the operating point at 1.1 or 1.3 V failed: at tt and -40 C only with ``.option noopiter``, at sf, 27 C and ff, 85 C only without it. Each session therefore tries its operating point without the option and then with it, and logs which one converged; a run that fails with both ends the command with an error. A staircase of ``vdd`` in one transient was tried in place of the separate runs and not kept, because 16 ns after each step the frequency still drifted (pushing read 15 to 19 %/V at ss and 85 C against 2 to 3 %/V from operating points). The figures:
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +151,7 @@ The project rows on this testbench run at all five corners and -40, 27 and 85 C:
 Results after extraction
 ------------------------
 
-``signoff run signoff/ring_vco.toml`` passes drc, lvs and pex on all five cells. The table below is the core testbench of that run at 15 points, made by ``python -m badringsizer.datasheet`` from the run's folders.
+``signoff run signoff/ring_vco.toml`` on this landing's configuration passes drc, lvs and pex on all eight cells. The table below is the core testbench of that run at 15 points, made by ``python -m badringsizer.datasheet`` from the run's folders.
 
 .. list-table:: Core testbench, extracted core with wire resistance
    :header-rows: 1
@@ -152,123 +160,155 @@ Results after extraction
      - f (MHz)
      - itail (uA)
      - current (mA)
-     - pushing (%/V)
-     - swing loop (ns / %)
-     - current loop (ns / %)
+     - pushing 1.1-1.2 / 1.2-1.3 V (%/V)
+     - swing loop settling (ns)
+     - swing loop overshoot (%)
+     - current loop settling (ns)
+     - current loop overshoot (%)
    * - tt -40 C
      - 528.5
-     - 36.5
-     - 0.992
-     - 0.56 / 0.65
-     - 7.53 / 6.0
-     - 8.13 / 10.8
+     - 36.2
+     - 0.985
+     - 0.56 / 0.66
+     - 8.05
+     - 7.6
+     - 8.61
+     - 12.0
    * - tt 27 C
-     - 527.9
-     - 37.9
-     - 1.024
-     - 1.66 / 1.67
-     - 5.29 / 0.6
-     - 6.37 / 0.2
+     - 528.0
+     - 37.5
+     - 1.015
+     - 1.68 / 1.67
+     - 5.25
+     - 0.6
+     - 6.37
+     - 0.2
    * - tt 85 C
-     - 527.5
-     - 39.3
-     - 1.057
-     - 2.65 / 2.50
-     - 8.77 / 1.7
-     - 8.45 / 1.0
-   * - ss -40 C
-     - 528.3
-     - 40.9
-     - 1.071
-     - -0.30 / -0.09
-     - 7.95 / 3.0
-     - 8.27 / 16.5
-   * - ss 27 C
-     - 528.5
-     - 42.0
-     - 1.113
-     - 1.03 / 1.03
-     - 9.57 / 1.1
-     - 9.21 / 0.3
-   * - ss 85 C
-     - 525.9
-     - 43.7
-     - 1.153
-     - 3.11 / 1.99
-     - 10.99 / 3.2
-     - 6.89 / 2.2
-   * - ff -40 C
-     - 528.5
-     - 32.4
-     - 0.899
-     - 0.98 / 1.01
-     - 6.89 / 10.9
-     - 6.51 / 12.4
-   * - ff 27 C
      - 527.6
-     - 33.5
-     - 0.923
-     - 2.04 / 1.96
-     - 4.81 / 0.2
-     - 6.15 / 0.8
+     - 38.9
+     - 1.049
+     - 2.63 / 2.50
+     - 8.71
+     - 1.6
+     - 8.49
+     - 0.9
+   * - ss -40 C
+     - 527.5
+     - 38.8
+     - 1.044
+     - -0.25 / -0.05
+     - 8.51
+     - 6.2
+     - 8.81
+     - 17.9
+   * - ss 27 C
+     - 526.8
+     - 40.6
+     - 1.082
+     - 1.04 / 1.06
+     - 9.63
+     - 1.1
+     - 9.33
+     - 1.4
+   * - ss 85 C
+     - 526.1
+     - 42.3
+     - 1.126
+     - 2.75 / 1.98
+     - 10.79
+     - 2.9
+     - 7.23
+     - 2.5
+   * - ff -40 C
+     - 529.3
+     - 32.8
+     - 0.909
+     - 0.96 / 0.98
+     - 7.27
+     - 10.2
+     - 6.83
+     - 11.7
+   * - ff 27 C
+     - 528.8
+     - 33.8
+     - 0.934
+     - 2.01 / 1.94
+     - 5.03
+     - 0.3
+     - 6.33
+     - 1.6
    * - ff 85 C
-     - 527.0
-     - 34.6
-     - 0.951
-     - 2.85 / 2.74
-     - 8.91 / 1.3
-     - 8.61 / 0.2
+     - 528.6
+     - 34.9
+     - 0.962
+     - 2.83 / 2.72
+     - 9.01
+     - 1.3
+     - 8.77
+     - 0.2
    * - sf -40 C
-     - 528.5
-     - 35.8
-     - 0.977
-     - 0.25 / 0.44
-     - 7.97 / 8.9
-     - 8.59 / 12.3
+     - 528.7
+     - 35.5
+     - 0.971
+     - 0.27 / 0.45
+     - 7.99
+     - 9.2
+     - 8.63
+     - 12.6
    * - sf 27 C
-     - 528.1
-     - 37.2
-     - 1.010
-     - 1.44 / 1.48
-     - 4.87 / 0.4
-     - 6.25 / 0.2
-   * - sf 85 C
-     - 527.7
-     - 38.6
-     - 1.041
-     - 2.39 / 2.27
-     - 8.01 / 1.3
-     - 8.19 / 0.7
-   * - fs -40 C
      - 528.2
      - 36.9
      - 1.001
-     - 0.65 / 0.69
-     - 8.09 / 6.3
-     - 8.59 / 12.6
-   * - fs 27 C
+     - 1.45 / 1.49
+     - 4.85
+     - 0.4
+     - 6.25
+     - 0.2
+   * - sf 85 C
      - 527.8
-     - 38.2
-     - 1.031
-     - 1.75 / 1.72
-     - 8.05 / 0.8
-     - 6.41 / 0.2
+     - 38.3
+     - 1.035
+     - 2.38 / 2.28
+     - 7.99
+     - 1.3
+     - 8.19
+     - 0.7
+   * - fs -40 C
+     - 528.3
+     - 36.6
+     - 0.992
+     - 0.64 / 0.71
+     - 8.13
+     - 6.7
+     - 8.63
+     - 12.8
+   * - fs 27 C
+     - 527.9
+     - 37.9
+     - 1.022
+     - 1.77 / 1.71
+     - 7.97
+     - 0.8
+     - 6.41
+     - 0.2
    * - fs 85 C
-     - 527.4
-     - 39.6
-     - 1.066
-     - 2.81 / 2.61
-     - 9.59 / 2.3
-     - 8.71 / 1.4
+     - 527.5
+     - 39.2
+     - 1.058
+     - 2.80 / 2.61
+     - 9.55
+     - 2.2
+     - 8.71
+     - 1.4
 
 What the rows make of it:
 
-- core_pushing: -0.30 to +3.11 %/V. 10 of the 30 slopes exceed 2 %/V, all at 85 C (worst +3.11 %/V at ss) or ff 27 C (+2.04 %/V). The stretch row holds at 4 of 30.
-- Settling: the current loop settles in 6.2 to 9.2 ns at every point. The swing loop settles in 4.8 to 9.6 ns except at ss 85 C (10.99 ns).
-- Overshoot: the swing loop stays under 10 % except at ff -40 C (10.9 %). The current loop exceeds 10 % at the five points at -40 C (10.8 to 16.5 %), where the OTAs' gm is highest.
+- core_pushing: -0.25 to +2.83 %/V. 10 of the 30 slopes exceed 2 %/V, all at 85 C (worst +2.83 %/V at ff) or ff 27 C (+2.01 %/V). The stretch row holds at 4 of 30.
+- Settling: the current loop settles in 6.3 to 9.3 ns at every point. The swing loop settles in 4.9 to 9.6 ns except at ss 85 C (10.79 ns).
+- Overshoot: the swing loop stays under 10 % except at ff -40 C (10.2 %). The current loop exceeds 10 % at the five points at -40 C (11.7 to 17.9 %), where the OTAs' gm is highest.
 - The misses stand in ``signoff/pending`` with these figures.
 
-The core draws 0.90 to 1.15 mA at 528 MHz (1.02 mA at tt and 27 C). The plan's rebuilt budget (R17) gives the core 0.85 mA at tt (0.93 at ss) plus about 120 uA for the load replica and OTA B, 0.97 mA in all, so the drawn core is about 50 uA over it at tt and 0.10 mA at ss and 85 C. With the converters, the V-to-I converter and the DAC, the whole VCO would reach about 1.4 mA at tt and 1.6 mA at ss and 85 C, over the 1.35 mA that the plan holds to (see the review table, finding B1).
+The core draws 0.91 to 1.13 mA at 528 MHz with the 32 fF loads. The plan's rebuilt budget (R17) gives the core 0.85 mA at tt (0.93 at ss) plus about 120 uA for the load replica and OTA B, 0.97 mA in all. The whole VCO draws 1.155 to 1.342 mA on the tune testbench (section Whole cell), under the 1.35 mA that the plan holds to.
 
 Pushing by mechanism
 --------------------
@@ -533,7 +573,7 @@ The figure is a score, not a gate: trnoise does not repeat under ``signoff``, an
 Control input
 -------------
 
-Two cells turn ``vctrl`` and the band code into the reference current of the ring: ``vi_converter`` makes a current from ``vctrl`` and mirrors it onto the gate ``vrp``, and ``band_dac`` copies that current, scaled by ``band[3:0]``, into the core's ``itail``. Both are drawn, laid out and judged by ``signoff`` as cells of their own; the whole ``ring_vco`` cell that places them next to the core is not built yet. The schematics ``xschem/vi_converter.sch`` and ``xschem/band_dac.sch`` are written by ``tools/control_schematics.py`` from ``badringsizer/control_cells.py``, which the layout scripts ``layout/vi_converter.py`` and ``layout/band_dac.py`` read too.
+Two cells turn ``vctrl`` and the band code into the reference current of the ring: ``vi_converter`` makes a current from ``vctrl`` and mirrors it onto the gate ``vrp``, and ``band_dac`` copies that current, scaled by ``band[3:0]``, into the core's ``itail``. Both are drawn, laid out and judged by ``signoff`` as cells of their own, and ``ring_vco`` places them beside the core. The schematics ``xschem/vi_converter.sch`` and ``xschem/band_dac.sch`` are written by ``tools/control_schematics.py`` from ``badringsizer/control_cells.py``, which the layout scripts ``layout/vi_converter.py`` and ``layout/band_dac.py`` read too.
 
 V-to-I converter
 ~~~~~~~~~~~~~~~~
@@ -565,7 +605,7 @@ V-to-I converter
      - output
      - gate of the reference mirror, the diode ``MPD``
 
-The core has ``vnb`` and ``vcb`` as inner nets today. The ``ring_vco`` cell needs them as ports of ``ring_core``; that change belongs to the ``ring_vco`` cell and stands with it in ``signoff/pending``.
+``ring_core`` brings out ``vnb`` and ``vcb`` as ports for both cells.
 
 Band DAC
 ~~~~~~~~
@@ -875,4 +915,419 @@ One of the 15 misses by more than 15 %: ff and 85 C at 0.35 V, +16.1 %, listed i
 Area
 ~~~~
 
-The two cells take 3812 um2. With the core (5641 um2) and the four converters and four dummy inputs (163 and 111 um2), the cells alone come to 10548 um2, over the 10000 um2 of the area row before any wiring of the whole cell. The largest parts are the mirror devices of the DAC (sized for the mismatch row), ``MVC`` (512 um2 of gate) and the core's two compensation capacitors (2 x 1156 um2). Review finding C2 tracks it.
+The two cells take 3812 um2. With the core (5641 um2) and the four converters and four dummy inputs (163 and 111 um2), the cells alone come to 10548 um2, over the 10000 um2 of the area row before any wiring of the whole cell, which is 12144 um2 (section Whole cell). The largest parts are the mirror devices of the DAC (sized for the mismatch row), ``MVC`` (512 um2 of gate) and the core's two compensation capacitors (2 x 1156 um2). Review finding C2 tracks it.
+
+Whole cell
+----------
+
+``ring_vco`` joins the parts as the plan has them. The DAC's output ``iout`` is the core's ``itail``, and ``vnb`` and ``vcb`` leave the core for the V-to-I converter, the DAC's booster and the converters' tails. Cells 1 and 3 each drive two converters, one for each polarity (``ip`` and ``in`` from cell 1, ``qp`` and ``qn`` from cell 3). Cells 2 and 4 each drive two dummy inputs, so every ring node carries two converter inputs. The schematic ``xschem/ring_vco.sch`` is written by ``tools/ring_vco_schematic.py`` from the instance list in ``badringsizer/ring_vco.py``, and the layout script ``layout/ring_vco.py`` reads the same list.
+
+.. list-table:: Ports of ``ring_vco``
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - 1.2 V, the VCO rail
+   * - vss
+     - supply
+     - ground, the only net that taps the substrate
+   * - vctrl
+     - input
+     - control voltage, 0.35 to 0.85 V; gates only
+   * - ibias
+     - input
+     - 20 uA sunk by the chip bias generator
+   * - band0 to band3
+     - input
+     - band code at CMOS levels, band3 the MSB
+   * - ip, in
+     - output
+     - I phase at CMOS levels, from cell 1
+   * - qp, qn
+     - output
+     - Q phase, lagging I by 90 degrees, from cell 3
+
+.. figure:: img/ring_vco_layout.png
+
+   ``ring_vco`` as built by ``layout/ring_vco.py``: the four converters (outer column) and the four dummies (inner column) on the left, the ring core in the middle, and the band DAC and the V-to-I converter on the right. Made by ``klayout -zz -r tools/layout_view.py -rd gds=build/gds/ring_vco.gds -rd png=doc/img/ring_vco_layout.png -rd width=1500 -rd height=420``.
+
+The cell is one row at the core's height: 231.7 um x 52.4 um, 12144 um2, against the 10000 um2 of the area row (review finding W5). Each ring node leaves the ring's spine at its nearer end and runs out in Metal5 over the ring's outer device rows, 33.7 um for all eight, then 14.2 um of Metal4 in the gutter between the converters and the dummies. In the gutter every ring track lies between two quiet neighbours (a supply, ``vnb`` or a shield). The extraction of ``ring_vco`` gives each ring node 13.7 to 15.4 fF more wiring than the core alone, which the MIM now gives up (Sizing). The outputs leave on the left edge in Metal3, the inputs on the bottom edge in Metal4, and ``vdd`` and ``vss`` run on 2.5 um Metal5 rails. The cell passes signoff's drc, lvs and pex (capacitance only, as the plan has it) and the kit's antenna deck.
+
+Testbench ``tune``
+~~~~~~~~~~~~~~~~~~
+
+The testbench is a command, ``python3 -m badringsizer.tunebench``, which signoff runs once for each of the 15 points on the extracted cell. It writes ``benches/tune.sp`` with the corner's header, the netlist, the band code and a list of runs, and each run starts from its own operating point with ``vctrl`` and ``vdd`` set, the start kick (50 uA for 0.3 ns into ``o1p``), 20 fF on each output pin and 20 uA out of ``ibias``. Every run lasts 8 ns for the kick, the ring's start and the loops' answer to the oscillation, then a 14 ns measuring window, four periods at 300 MHz. A first version held ``vctrl`` in plateaus of one transient; the frequency was still moving at the end of 20 ns plateaus, because the DAC mirror's gate is slow (review finding W3). From an operating point no figure waits on a step, and the project row tune_settled holds the measuring windows to a drift of the period of at most 0.5 % from their first half to their second.
+
+Per point:
+
+- Band check. A run at ``vctrl`` = 0.6 V at the code that the sizer predicts for the point (``design/tune.json``), then a jump to the code nearest 535 MHz by the known step ratio of the frequency (the DAC's 1.0576 to the power of the core's law), and once two codes are measured, by their measured ratio. The check stops when the code it would choose has been run, at most three runs, and keeps the measured code nearest 535 MHz.
+- Tuning curve. ``vctrl`` from 0.35 to 0.85 V in 50 mV steps with the chosen code, 11 runs: f_low_mhz and f_high_mhz are its ends, and kvco_mhz_per_v is the slope over the 50 mV step that holds 495 MHz and over the one that holds 528 MHz.
+- The 528 MHz point. ``vctrl`` is interpolated on the curve for 528 MHz. One run there with a window of 20 periods gives idd_ma (mean ``vdd`` current plus the 20 uA of ``ibias``) and iq_error_deg (the lag of Q behind I, the mean of the rising and falling differential crossings, less 90 degrees). Two more runs at 1.1 and 1.3 V give pushing_pct_per_v, printed twice and signed.
+
+A point whose curve does not reach 528 MHz prints no current, lag or pushing, so those rows fail as not measured and the run stays valid. A failed ngspice run ends the command with an error. The figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - limit
+   * - f_low_mhz
+     - tuning_low (locked)
+     - at most 450 MHz
+   * - f_high_mhz
+     - tuning_high (locked)
+     - at least 620 MHz
+   * - kvco_mhz_per_v
+     - kvco (locked)
+     - 300 to 900 MHz/V
+   * - idd_ma
+     - supply_current (locked)
+     - at most 1.5 mA
+   * - pushing_pct_per_v
+     - pushing (locked)
+     - within 5 %/V
+   * - iq_error_deg
+     - iq_error_corners (locked)
+     - within 2 degrees
+   * - drift_pct
+     - tune_settled (project)
+     - at most 0.5 %
+   * - f_lock_mhz
+     - tune_lock (project)
+     - within 1 % of 528 MHz, the run that current, lag and pushing use
+   * - band_code, band_runs, f_cal_mhz, vctrl_528_v, curve_NNNmv_mhz
+     - tune_band, tune_band_runs, tune_calibration, tune_vctrl_528 (stretch), the curve printed only
+     - printed
+
+``tests/test_tune.py`` holds the measurements: the lag of synthetic edges with a known lag and a known converter offset comes back within 0.05 degrees, I and Q swapped give the opposite sign, and a lag 2.05 degrees off 90 is reported as such. The Kvco, pushing and range arithmetic is held to cases just past 300 and 900 MHz/V, 5 %/V and 450 and 620 MHz, the band choice to unequal distances from 535 MHz in both orders, the current to a hand calculation, and a missing or garbled waveform, a missing prediction and a code outside 0 to 15 fail.
+
+Simulation rate and step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m badringsizer rate NETLIST --cell ring_vco --step STEP --ns 30`` runs the tune testbench's deck once for 30 ns at tt, 27 C, code 8 and 0.6 V on one thread, operating point included. On the netlist that the sign-off run extracted (capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - print step
+     - s per simulated ns
+     - f (MHz)
+     - current (mA)
+   * - 20 ps
+     - 1.04
+     - 558.0
+     - 1.31
+   * - 5 ps
+     - 2.92
+     - 558.2
+     - 1.31
+
+The rates were read while other runs shared the eight cores, so they are upper bounds. The 20 ps step reads 0.04 % less frequency and the same current, and the testbench keeps it. ``tests/test_tune.py`` repeats the comparison at each CI run on the schematic at tt, 27 C for frequency, current and lag, within 0.5 %, 1 % and 0.3 degrees. In the sign-off run the tune testbench simulated 5612 ns over its 15 points at about 1.0 s/ns, 96 core-minutes. The plan's budget table, measured on that run (``signoff run signoff/ring_vco.toml``, eight cores, 1315 s of wall time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - cell
+     - points
+     - simulated per point
+     - core-minutes
+   * - tune
+     - ``ring_vco``, capacitance only
+     - 15
+     - up to 402 ns (one to three band runs, 11 curve runs, 3 runs at 528 MHz) at about 1.0 s/ns
+     - 96
+   * - core
+     - ``ring_core``, wire resistance
+     - 15
+     - 94 ns at about 2 s/ns, in three sessions
+     - 42
+   * - pnoise
+     - ``ring_core_c``, capacitance only
+     - 3
+     - 600 ns
+     - 20
+   * - control, converter, crossing
+     - their cells
+     - 15 and 40 samples
+     - dc, 16 ns and dc
+     - 3
+
+The core-minutes are the spans of each run folder's files, so they count the time a run waited for a core. The iq, startup and fault runs are not built yet.
+
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off run (``signoff run signoff/ring_vco.toml`` on this landing's configuration, 1.2 V, capacitance-only extraction of ``ring_vco``); an earlier run of the same layout gave the same figures to the digits shown.
+
+.. list-table:: Tune testbench on the extracted ``ring_vco`` at 15 points
+   :header-rows: 1
+
+   * - point
+     - code
+     - f at 0.6 V (MHz)
+     - f at 0.35 V (MHz)
+     - f at 0.85 V (MHz)
+     - Kvco at 495 / 528 MHz (MHz/V)
+     - vctrl at 528 MHz (V)
+     - f there (MHz)
+     - current (mA)
+     - pushing 1.1-1.2 / 1.2-1.3 V (%/V)
+     - I/Q error (deg)
+     - drift (%)
+   * - tt -40 C
+     - 7
+     - 531.2
+     - 331.9
+     - 730.3
+     - 840 / 840
+     - 0.596
+     - 528.0
+     - 1.209
+     - 2.03 / 1.88
+     - -0.23
+     - 0.02
+   * - tt 27 C
+     - 7
+     - 534.2
+     - 347.4
+     - 720.4
+     - 775 / 776
+     - 0.592
+     - 528.0
+     - 1.245
+     - 3.11 / 2.94
+     - -0.23
+     - 0.03
+   * - tt 85 C
+     - 7
+     - 540.1
+     - 367.3
+     - 713.2
+     - 711 / 714
+     - 0.583
+     - 528.0
+     - 1.290
+     - 4.23 / 3.84
+     - -0.23
+     - 0.02
+   * - ss -40 C
+     - 10
+     - 526.0
+     - 344.2
+     - 723.9
+     - 816 / 816
+     - 0.602
+     - 528.0
+     - 1.252
+     - 2.28 / 1.52
+     - -0.27
+     - 0.03
+   * - ss 27 C
+     - 10
+     - 524.6
+     - 350.2
+     - 707.7
+     - 749 / 750
+     - 0.605
+     - 528.0
+     - 1.295
+     - 3.17 / 2.61
+     - -0.28
+     - 0.02
+   * - ss 85 C
+     - 10
+     - 524.7
+     - 361.1
+     - 693.8
+     - 689 / 691
+     - 0.605
+     - 528.0
+     - 1.342
+     - 4.29 / 3.48
+     - -0.29
+     - 0.02
+   * - ff -40 C
+     - 3
+     - 528.8
+     - 320.3
+     - 727.9
+     - 848 / 848
+     - 0.599
+     - 528.0
+     - 1.155
+     - 2.06 / 2.04
+     - -0.23
+     - 0.03
+   * - ff 27 C
+     - 3
+     - 534.6
+     - 341.2
+     - 721.9
+     - 794 / 787
+     - 0.592
+     - 528.0
+     - 1.187
+     - 3.18 / 3.10
+     - -0.23
+     - 0.04
+   * - ff 85 C
+     - 2
+     - 525.5
+     - 356.5
+     - 691.5
+     - 691 / 684
+     - 0.604
+     - 528.0
+     - 1.243
+     - 4.45 / 4.13
+     - -0.20
+     - 0.06
+   * - sf -40 C
+     - 7
+     - 528.2
+     - 330.3
+     - 730.0
+     - 848 / 848
+     - 0.600
+     - 528.0
+     - 1.186
+     - 1.16 / 1.22
+     - -0.32
+     - 0.02
+   * - sf 27 C
+     - 7
+     - 530.1
+     - 342.5
+     - 718.0
+     - 783 / 783
+     - 0.597
+     - 528.0
+     - 1.223
+     - 2.36 / 2.29
+     - -0.32
+     - 0.03
+   * - sf 85 C
+     - 7
+     - 532.4
+     - 358.3
+     - 706.5
+     - 718 / 719
+     - 0.594
+     - 528.0
+     - 1.265
+     - 3.43 / 3.15
+     - -0.31
+     - 0.03
+   * - fs -40 C
+     - 7
+     - 535.1
+     - 335.9
+     - 733.9
+     - 833 / 833
+     - 0.592
+     - 528.0
+     - 1.230
+     - 3.36 / 2.96
+     - -0.17
+     - 0.03
+   * - fs 27 C
+     - 7
+     - 538.7
+     - 353.4
+     - 724.6
+     - 767 / 769
+     - 0.586
+     - 528.0
+     - 1.267
+     - 4.10 / 3.88
+     - -0.17
+     - 0.02
+   * - fs 85 C
+     - 6
+     - 525.6
+     - 361.6
+     - 691.3
+     - 678 / 676
+     - 0.604
+     - 527.9
+     - 1.318
+     - 5.13 / 4.75
+     - -0.17
+     - 0.03
+
+Every locked tune row is met at all 15 points but pushing:
+
+- tuning_low: 320 to 367 MHz at 0.35 V, worst at tt and 85 C (83 MHz of margin).
+- tuning_high: 691 to 734 MHz at 0.85 V, worst at fs and 85 C (71 MHz).
+- kvco: 676 to 848 MHz/V, worst at sf and -40 C (52 MHz/V under 900).
+- supply_current: 1.155 to 1.342 mA, worst at ss and 85 C (0.158 mA).
+- iq_error_corners: -0.32 to -0.17 degrees.
+- pushing: +1.16 to +5.13 %/V, past 5 %/V at one slope of the 30, fs and 85 C from 1.1 to 1.2 V. The core alone pushes +2.8 %/V there and the control pair's current +0.8 %/V, and the converters' input capacitance adds about 1.8 %/V (review finding W4). The row stands in ``signoff/pending`` with its figure.
+
+The band check settled in one or two runs at every point, on codes 2 (ff, 85 C) to 10 (ss). At 0.6 V the chosen code gives 524.6 to 540.1 MHz, and the 528 MHz runs lie within 0.02 % of 528 MHz. The largest drift of a window is 0.057 %.
+
+.. figure:: img/tuning_curves.png
+
+   Tuning curves of the 15 points with their chosen codes; the dotted lines are the 450 and 620 MHz ends of the range, the dashed line 528 MHz. Made by ``python -m badringsizer tune --plot doc/img/tuning_curves.png`` from the run above.
+
+RC check
+~~~~~~~~
+
+The plan keeps ``ring_vco`` at capacitance only and checks the difference once. ``make rc-check`` (``python -m badringsizer rccheck``) writes ``build/rc_check/ring_vco_rc.toml``, the sign-off's library and tune testbench with ``parasitics = "rc"`` for ``ring_vco``, runs ``signoff sim`` of the tune testbench at tt, 27 C on it, and compares each figure with the sign-off run. It writes the table below (``doc/rc_check.rst``) and ends with 1 when a tuning row keeps less than twice the difference as margin at its worst sign-off point. The RC extraction of the whole cell has 2928 wire resistors.
+
+.. include:: rc_check.rst
+
+The run above is ``make rc-check`` on this landing, against the sign-off run of the tables above, at the sign-off's code 7. Wire resistance lowers the frequency by 3.4 % at 0.6 V and Kvco by 42 and 53 MHz/V, and moves the lag by -0.33 degrees. tuning_low and tuning_high keep more than twice the difference as margin. kvco does not: its worst sign-off point, 848 MHz/V at sf and -40 C, lies 51.7 MHz/V under 900, against twice 52.9 MHz/V. Resistance lowers Kvco, away from that limit, but the plan asks for twice the difference as margin, so the check ends with 1 and the miss stands as review finding W7.
+
+The sizer against the testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m badringsizer tune --predict`` runs the extracted core at two ``itail`` values at each point (the core's tuning law), and with the hand model of the V-to-I converter and the drawn DAC ratio it predicts, for the whole cell, the code, the frequency at 0.6 V, both ends of the range, Kvco and the supply current at 528 MHz. The supply current is the core's from its mirror ratios at the ``itail`` of 528 MHz, four converters and four dummy tails from the converter's sizing, and the reference branch. ``python -m badringsizer tune`` compares them with the last sign-off run at tt, ss, ff, sf and fs, 27 C:
+
+.. list-table:: Predicted against the tune testbench (predicted / testbench, error), at the code the testbench chose
+   :header-rows: 1
+
+   * - point
+     - f at 0.6 V (MHz)
+     - f at 0.35 V (MHz)
+     - f at 0.85 V (MHz)
+     - Kvco (MHz/V)
+     - current (mA)
+   * - tt 27 C
+     - 521.7 / 534.2 (-2.3 %)
+     - 354.4 / 347.4 (+2.0 %)
+     - 688.0 / 720.4 (-4.5 %)
+     - 678 / 775 (-12.5 %); 678 / 776 (-12.7 %)
+     - 1.226 / 1.245 (-1.5 %)
+   * - ss 27 C
+     - 504.4 / 524.6 (-3.8 %)
+     - 342.7 / 350.2 (-2.2 %)
+     - 669.6 / 707.7 (-5.4 %)
+     - 669 / 749 (-10.7 %); 668 / 750 (-11.0 %)
+     - 1.298 / 1.295 (+0.2 %)
+   * - ff 27 C
+     - 528.4 / 534.6 (-1.2 %)
+     - 359.2 / 341.2 (+5.3 %)
+     - 694.1 / 721.9 (-3.8 %)
+     - 677 / 794 (-14.7 %); 677 / 787 (-13.9 %)
+     - 1.141 / 1.187 (-3.8 %)
+   * - sf 27 C
+     - 512.4 / 530.1 (-3.3 %)
+     - 344.0 / 342.5 (+0.5 %)
+     - 681.7 / 718.0 (-5.1 %)
+     - 687 / 783 (-12.2 %); 688 / 783 (-12.1 %)
+     - 1.210 / 1.223 (-1.1 %)
+   * - fs 27 C
+     - 533.5 / 538.7 (-1.0 %)
+     - 366.3 / 353.4 (+3.6 %)
+     - 698.5 / 724.6 (-3.6 %)
+     - 675 / 767 (-12.1 %); 673 / 769 (-12.5 %)
+     - 1.235 / 1.267 (-2.5 %)
+
+No figure misses by more than 15 % (``python -m badringsizer tune`` prints 0 of 35 rows beyond 15 %, with both Kvco values and f_start_mhz). The hand model reads Kvco 7 to 15 % low everywhere, the most at ff (-14.7 %): the predicted curve is flatter at the top of the window, where the converter's hand model runs short of the extracted pair's current (finding C3 of the control cells has the same sign at the bottom). The frequencies lie within 6 % once moved to the chosen code, and the current within 4 %. The tune testbench also prints f_start_mhz, the frequency at 0.6 V at the predicted code itself, which needs no move: the prediction reads 1.0 to 4.0 % low (ss 27 C: 525.5 MHz predicted, 547.6 MHz on the testbench).
+

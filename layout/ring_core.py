@@ -1,9 +1,9 @@
 import sys
 
 import delay_cell
-from engine import Block, db, draw_gutter, gutter, new_layout, place, sizes, write
+from engine import Block, Macro, db, draw_gutter, gutter, new_layout, place, sizes, write
 
-PORTS = ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"]
+PORTS = ["vdd", "vss", "ibias", "itail", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n", "vnb", "vcb"]
 PROBES = ["vbp", "vtn", "vcn", "rep", "lrep", "vsref", "va"]
 SHARED = ["vdd", "vss", "vbp", "vcn", "vtn"]
 
@@ -171,7 +171,7 @@ def bias(layout, cell):
     block.external = set(SHARED)
     for net in SHARED:
         block.export(net, "left")
-    return block, block.finish(ports=["ibias", "itail"], labels=["rep", "lrep", "vsref", "va"])
+    return block, block.finish(ports=["ibias", "itail", "vnb", "vcb"], labels=["rep", "lrep", "vsref", "va"])
 
 
 def build(layout, name="ring_core"):
@@ -210,11 +210,17 @@ def build(layout, name="ring_core"):
     for name, trans in placed.items():
         box = unit.tracks["cs"][0].transformed(trans)
         canvas.label("Metal3", f"{name.lower()}_cs", db.Box(box.left, box.bottom, box.left + 800, box.top))
-    return cell
+
+    # RISERS FOR THE LEVEL ABOVE
+    # The Metal4 tracks of the spine and of the outside column count as risers of the whole cell.
+    risers = {net: list(boxes) for net, boxes in block.risers.items()}
+    for net, box in list(ring.items()) + list(shared.items()):
+        risers.setdefault(net, []).append(box)
+    return Macro(cell, cell.bbox(), tracks=core.tracks, risers=risers)
 
 
 if __name__ == "__main__":
     # a second name gives the same layout as ring_core_c, which the noise bench simulates with capacitance only
     layout = new_layout()
-    top = build(layout, sys.argv[2] if len(sys.argv) > 2 else "ring_core")
-    write(layout, top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring_core.gds")
+    macro = build(layout, sys.argv[2] if len(sys.argv) > 2 else "ring_core")
+    write(layout, macro.cell, sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring_core.gds")

@@ -19,6 +19,9 @@ COMMANDS = [
     (["loopgain", "--netlist", SCHEMATIC_GONE], "make netlists"),
     (["tailfault", "--netlist", GONE, "--itail", "39e-6", "43e-6"], "make signoff"),
     (["loops", "--tables", "build/gmid_gone"], "python -m badringsizer tables"),
+    (["tune", "--predict", "--netlist", GONE], "make signoff"),
+    (["tune", "--run", "build/signoff/gone"], "signoff run signoff/ring_vco.toml"),
+    (["rccheck", "--signoff-run", "build/signoff/gone"], "make signoff"),
 ]
 
 

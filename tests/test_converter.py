@@ -20,7 +20,7 @@ def test_input_pair_and_tail_against_hand_values():
     assert cv.input_width(5e-6, 0.375, 0.13) == pytest.approx(4.001, rel=1e-3)
     # 10 uA from a 20 uA diode of 4 um: half its width at the same length
     devices = cv.size()["converter"]["devices"]
-    assert devices["M5"] == {"model": "sg13_lv_nmos", "w": 2.0, "l": 0.5, "ng": 1}
+    assert devices["M5"] == {"model": "sg13_lv_nmos", "w": 2.0, "l": 2.0, "ng": 1}
     assert devices["M1"]["w"] == 4.0 and devices["M1"]["ng"] == 2
 
 

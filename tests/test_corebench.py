@@ -148,3 +148,65 @@ def test_main_fails_without_its_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cb.main([]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+
+# SESSIONS
+
+def test_the_deck_splits_into_its_main_runs_and_the_supply_runs():
+    main, head = cb.split_deck(cb.DECK.read_text())
+    assert "tran 20p 34n" in main and "low.txt" not in main
+    assert ".control" not in head and "XDUT" in head
+    deck = cb.supply_deck(head, "low", 1.1, 36.5e-6, ".option noopiter")
+    assert ".param itail_set = 3.65e-05\n" in deck and ".param supply = 1.1\n" in deck
+    assert deck.index(".option noopiter") < deck.index(".control") < deck.index("wrdata low.txt")
+
+
+def test_a_deck_without_its_supply_block_fails():
+    with pytest.raises(cb.CoreBenchError, match="SUPPLY RUNS"):
+        cb.split_deck(cb.DECK.read_text().replace("* END OF SUPPLY RUNS", ""))
+
+
+def fake_sessions(monkeypatch, tmp_path, failing):
+    """Sessions that fail by name, and write waveforms of a 528 MHz ring."""
+    time = np.arange(0, 34e-9, 5e-12)
+    ring = np.sin(2 * np.pi * 528e6 * time)
+    tried = []
+
+    def session(folder, name, body, header, netlist):
+        tried.append(name)
+        where = tmp_path / name
+        where.mkdir(exist_ok=True)
+        if name in failing:
+            return False, ""
+        columns = [time, np.full_like(time, 1.2), time, ring, time, -ring, time, 0.5 + 0 * time, time,
+                   0.8 + 0 * time, time, 0.8 + 0 * time, time, -1e-3 + 0 * time]
+        if name.startswith("main"):
+            np.savetxt(where / "core.txt", np.column_stack(columns))
+            return True, "first_f_mhz = 528\nitail_ua = 36.5\n"
+        supply = name[:-1]
+        np.savetxt(where / f"{supply}.txt", np.column_stack([time, ring, time, -ring]))
+        return True, ""
+    monkeypatch.setattr(cb, "session", session)
+    return tried
+
+
+def test_a_supply_run_retries_its_operating_point_with_the_next_option(monkeypatch, tmp_path):
+    tried = fake_sessions(monkeypatch, tmp_path, {"low0"})
+    printed = dict(cb.command(tmp_path, "h", "n", 1.2, log=lambda line: None))
+    assert tried == ["main0", "low0", "low1", "high0"]
+    assert printed["itail_ua"] == pytest.approx(36.5)
+    assert printed["f_low_mhz"] == pytest.approx(528, rel=1e-3)
+
+
+def test_a_supply_run_that_fails_with_every_option_fails(monkeypatch, tmp_path):
+    fake_sessions(monkeypatch, tmp_path, {"high0", "high1"})
+    with pytest.raises(cb.CoreBenchError, match="high supply run failed with every"):
+        cb.command(tmp_path, "h", "n", 1.2, log=lambda line: None)
+
+
+def test_the_command_fails_outside_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert cb.main(["--command"]) == 1
+    assert "run under 'signoff run'" in capsys.readouterr().err

@@ -79,7 +79,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 100 0 0 {name=M5
-l=0.5u
+l=2u
 w=2u
 ng=1
 m=1

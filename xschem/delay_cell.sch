@@ -101,15 +101,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=C2
 model=cap_cmim
-w=7.8u
-l=7.8u
+w=6.2u
+l=6.2u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 740 -170 0 0 {name=C1
 model=cap_cmim
-w=7.8u
-l=7.8u
+w=6.2u
+l=6.2u
 m=1
 spiceprefix=X
 }

@@ -85,6 +85,8 @@ C {iopin.sym} -1040 -1160 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1040 -1130 0 1 {name=p2 lab=vss}
 C {ipin.sym} -1040 -1100 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -1040 -1070 0 0 {name=p4 lab=itail}
+C {opin.sym} -1000 -1040 0 1 {name=p13 lab=vnb}
+C {opin.sym} -1000 -1010 0 1 {name=p14 lab=vcb}
 T {ibias diode and its copies} -900 -540 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -840 -460 0 0 {name=MPB1
 l=0.5u

@@ -5,7 +5,7 @@
 Vdd vdd 0 {{ vdd }}
 Vbias sup 0 {{ vdd }}
 Ibias sup vbn 20u
-XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
 Vinp inp 0 sin({{ vdd - 0.1 }} 0.0875 528meg)
 Vinn inn 0 sin({{ vdd - 0.1 }} -0.0875 528meg)
 XDUT vdd 0 inp inn out vbn converter

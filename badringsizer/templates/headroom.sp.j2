@@ -6,7 +6,7 @@
 Vdd vdd 0 {{ vdd }}
 Iref ibias 0 {{ ibias }}
 Itl vdd itail {{ itail }}
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n vnb vcb ring_core
 .control
 op
 {% for name, path in devices %}let {{ name }}_vds = abs(@{{ path }}[vds])

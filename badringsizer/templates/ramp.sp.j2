@@ -7,7 +7,17 @@ Vdd vdd 0 pwl(0 0 {{ ramp }}n {{ vdd }})
 Iref ibias 0 20u
 Itl vdd itail {{ itail }}
 Ikick 0 o1p pulse(0 50u {{ kick }}n 0.1n 0.1n 0.3n 1)
-XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+XDUT vdd 0 ibias itail o1p o1n o2p o2n o3p o3n o4p o4n vnb vcb ring_core
+* what ring_vco hangs on each ring node and the core's MIM gave up (python -m badringsizer size, converter_cap):
+* two converter inputs of 8.6 fF and 14.8 fF of wiring
+Cc1p o1p 0 32f
+Cc1n o1n 0 32f
+Cc2p o2p 0 32f
+Cc2n o2n 0 32f
+Cc3p o3p 0 32f
+Cc3n o3n 0 32f
+Cc4p o4p 0 32f
+Cc4n o4n 0 32f
 .control
 tran 20p {{ stop }}n uic
 wrdata ramp.txt v(vdd) v(o1p) v(o1n) v(xdut.lrep) v(xdut.rep) v(xdut.vsref) v(xdut.vbp) v(xdut.vtn)

@@ -43,7 +43,8 @@ class Macro:
     cell: object
     box: db.Box
     ports: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)  # Metal3 along the channels, by net
+    risers: dict = field(default_factory=dict)  # Metal4 across them, by net
 
 
 class Row:
@@ -283,7 +284,8 @@ class Block:
             taken = [box for _, box in self._jogs(channels, lows, shifts)]
             fixed, new_targets = self._fixed(anchors, groups, places, self._jogs(channels, lows, shifts))
             taken += [box for _, box, _ in fixed] + [anchor.pad for anchor in anchors]
-            new_risers = self._free(places, pins, taken)
+            columns = self._columns(ports, channels, lows, shifts, taken)
+            new_risers = self._free(places, pins, taken + columns)
             if new_risers == risers and new_targets == targets:
                 break
             risers, targets = new_risers, new_targets
@@ -349,6 +351,34 @@ class Block:
                     raise ValueError(f"the capacitor riser of {net} meets Metal4 of {other}")
         return fixed, targets
 
+    def _columns(self, ports, channels, lows, shifts, taken):
+        """Metal4 that risers must leave free: a column from the track of each port that lies in one channel only,
+        with tracks of other nets on both sides along its level, to the nearer of the block's bottom and top, so
+        that the level above can reach the port."""
+        columns = []
+        for net in ports:
+            present = [i for i, channel in enumerate(channels) if net in channel.nets()]
+            if net in self.exports or len(present) != 1:
+                continue
+            i = present[0]
+            channel = channels[i]
+            level = next(k for k, track in enumerate(channel.tracks) if net in track)
+            spans = channel.spans()
+            low, high = spans[net]
+            others = [spans[other] for other in channel.tracks[level] if other != net]
+            if not any(b < low for _, b in others) or not any(a > high for a, _ in others):
+                continue
+            y = lows[i] + shifts[i] + channel.centres[level]
+            bottom, top = (0, y + REACH) if y < self.height - y else (y - REACH, self.height)
+            middle = snap((low + high) / 2, 10)
+            for step in range(0, (high - low) // 2 - REACH, 10):
+                box = next((b for b in (db.Box(x - WIRE // 2, bottom, x + WIRE // 2, top)
+                                        for x in (middle - step, middle + step)) if self._clear(b, taken)), None)
+                if box is not None:
+                    columns.append(box)
+                    break
+        return columns
+
     def _free(self, places, pins, taken):
         """A Metal4 riser for each net with tracks in more than one channel, as near its pins' median as it fits."""
         centres = {}
@@ -396,7 +426,7 @@ class Block:
         for capacitor in self.capacitors:
             box += capacitor.outline(*capacitor.place).enlarged(db.Vector(HALO, HALO))
         self.box = db.Box(self.left, min(0, box.bottom), self.right, box.top)
-        macro = Macro(self.cell, self.box, tracks=self.tracks)
+        macro = Macro(self.cell, self.box, tracks=self.tracks, risers=self.risers)
         for net, sides in self.exports.items():
             for track in self.tracks.get(net, []):
                 for side in sides:

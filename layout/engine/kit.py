@@ -111,6 +111,14 @@ class Canvas:
         self.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(rotation, False, x, y)))
         return device
 
+    def clear(self, name, box, own=()):
+        """Whether box keeps its spacing from the shapes on the layer, those of placed cells included, apart from
+        the shapes that touch one of the boxes in own, which belong to its net."""
+        shapes = db.Region(self.cell.begin_shapes_rec(self.index(name))).merged()
+        for other in own:
+            shapes -= shapes.interacting(db.Region(other))
+        return shapes.overlapping(db.Region(box.enlarged(db.Vector(SPACE, SPACE)))).is_empty()
+
     def label(self, metal, text, box):
         self.box(metal, box.left, box.bottom, box.right, box.top, PIN)
         self.cell.shapes(self.index(metal, TEXT)).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
