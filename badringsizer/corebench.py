@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -271,27 +269,14 @@ def supply_deck(head, name, supply, itail, option):
 
 
 def session(folder, name, body, header, netlist):
-    """One ngspice session in its own folder; returns (succeeded, stdout)."""
-    where = Path(folder) / name
-    where.mkdir(parents=True, exist_ok=True)
+    """One ngspice session in its own folder; returns (succeeded, output)."""
+    from . import ngspice
     lines = body.splitlines()
-    (where / "run.sp").write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(lines[1:]) + "\n")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise CoreBenchError(f"{spiceinit} is missing; the kit's ngspice set-up is needed")
-    shutil.copy(spiceinit, where / ".spiceinit")
+    text = f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(lines[1:]) + "\n"
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
-                                timeout=SESSION_TIMEOUT,
-                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise CoreBenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise CoreBenchError(f"session {name} took over {SESSION_TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    (where / "run.log").write_text(output)
-    failed = result.returncode != 0 or re.search(r"^\s*(error|fatal)\b", output, re.I | re.M)
-    return not failed, output
+        return ngspice.session(Path(folder) / name, text, SESSION_TIMEOUT)
+    except ngspice.SimulationError as error:
+        raise CoreBenchError(str(error)) from None
 
 
 def command(folder, header, netlist, nominal, log=print):

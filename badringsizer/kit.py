@@ -81,3 +81,10 @@ def model_sections(corner):
         (MODEL_SECTIONS["res"], f"res_{corner.get('res', 'typ')}"),
         (MODEL_SECTIONS["cap"], f"cap_{corner.get('cap', 'typ')}"),
     ]
+
+
+def header(corner, temp, vdd=1.2):
+    """A corner's model sections, temperature and supply, in the form signoff puts before a command's deck."""
+    models = kit_path() / "libs.tech" / "ngspice" / "models"
+    sections = "".join(f".lib {models / library} {section}\n" for library, section in model_sections(corner))
+    return f"* {corner.get('name', corner['process'])}\n{sections}.temp {temp:g}\n.param vdd={vdd:g}\n"

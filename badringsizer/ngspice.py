@@ -107,6 +107,27 @@ def run(job, root, kit=KIT, timeout=TIMEOUT):
     return Result(job.name, folder, folder / "deck.raw", log, {k: float(v) for k, v in PRINTED.findall(text)})
 
 
+def session(folder, text, timeout=TIMEOUT, kit=KIT):
+    """A deck written as run.sp in its own folder and run on one thread; returns (succeeded, output). A missing
+    tool or kit and a time-out raise; an ngspice error is a failed session, which the caller may retry."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice not found on PATH")
+    installed = kit_root(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    shutil.copy(installed / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = {**os.environ, "PDK": kit, "PDK_ROOT": str(installed.parent), "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder} took over {timeout:.0f} s") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    return result.returncode == 0 and not ERROR_PATTERN.search(output), output
+
+
 def run_batch(jobs, root, workers=None, kit=KIT, timeout=TIMEOUT):
     """Runs jobs in a bounded pool; the first failure is raised once every run has ended."""
     names = [job.name for job in jobs]

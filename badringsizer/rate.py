@@ -85,12 +85,9 @@ def measure_vco(netlist, stop_ns, step, code=8, vctrl=0.6):
     """The whole VCO on the tune bench's deck, one run from its operating point at tt, 27 C."""
     from . import kit, tunebench
     run = tunebench.Run(vctrl, 1.2, stop_ns * 1e-9)
-    root = kit.kit_path() / "libs.tech/ngspice/models"
     with tempfile.TemporaryDirectory(prefix="rate_") as folder:
         header = Path(folder) / "header.spice"
-        header.write_text("* tt\n" + "".join(f".lib {root / library} {section}\n"
-                                             for library, section in kit.model_sections({"process": "tt"}))
-                          + ".temp 27\n.param vdd=1.2\n")
+        header.write_text(kit.header({"process": "tt"}, 27))
         start = time.monotonic()
         try:
             record, = tunebench.simulate(folder, "rate", [run], code, header, netlist, step, log=lambda line: None)

@@ -5,8 +5,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corebench, kit
+from . import corebench, kit, ngspice
 from .corebench import CoreBenchError
 
 DECK = Path("benches/tune.sp")
@@ -135,25 +133,15 @@ def deck(body, code, runs, header, netlist, step="20p"):
 def simulate(folder, name, runs, code, header, netlist, step="20p", log=print):
     """One ngspice session in its own folder; returns a record for each run."""
     where = Path(folder) / name
-    where.mkdir(parents=True, exist_ok=True)
-    (where / "run.sp").write_text(deck(DECK.read_text(), code, runs, header, netlist, step))
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise TuneBenchError(f"{spiceinit} is missing; the kit's ngspice set-up is needed")
-    shutil.copy(spiceinit, where / ".spiceinit")
     began = time.monotonic()
     simulated = sum(run.length for run in runs)
-    limit = max(600, SECONDS_PER_NS * simulated * 1e9)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
-                                timeout=limit, env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise TuneBenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise TuneBenchError(f"run {name} took over {limit:.0f} s") from None
-    (where / "run.log").write_text(result.stdout + result.stderr)
+        ok, _ = ngspice.session(where, deck(DECK.read_text(), code, runs, header, netlist, step),
+                                max(600, SECONDS_PER_NS * simulated * 1e9))
+    except ngspice.SimulationError as error:
+        raise TuneBenchError(str(error)) from None
     log(f"{name}: code {code}, {len(runs)} runs, {simulated * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b", result.stdout + result.stderr, re.I | re.M):
+    if not ok:
         raise TuneBenchError(f"{name} failed; log {where / 'run.log'}")
     return [read_record(where / f"run{k}.txt") for k in range(len(runs))]
 

@@ -334,4 +334,4 @@ Found while the whole ``ring_vco`` cell was joined and its tune testbench writte
      - Wire resistance in ``ring_vco`` lowers Kvco by 42 and 53 MHz/V at tt, 27 C, and the kvco row keeps only 51.7 MHz/V of margin at its worst point (848 MHz/V at sf and -40 C), under the twice-the-difference the plan asks of every tuning row.
      - minor
      - None yet. The difference moves Kvco away from 900 MHz/V, so the row itself holds with resistance; a converter with a flatter curve at cold corners (more degeneration) would restore the margin.
-     - ``make rc-check``, which ends with 1 on it; ``doc/rc_check.rst`` holds the figures.
+     - ``make rc-check``, which ends with 1 on it (``doc/rc_check.rst`` holds the figures), and the project row kvco_rc at 15 points (10 of 30 slopes over 794.1 MHz/V, all at -40 C), listed in ``signoff/pending``.

@@ -1284,6 +1284,8 @@ The plan keeps ``ring_vco`` at capacitance only and checks the difference once. 
 
 The run above is ``make rc-check`` on this landing, against the sign-off run of the tables above, at the sign-off's code 7. Wire resistance lowers the frequency by 3.4 % at 0.6 V and Kvco by 42 and 53 MHz/V, and moves the lag by -0.33 degrees. tuning_low and tuning_high keep more than twice the difference as margin. kvco does not: its worst sign-off point, 848 MHz/V at sf and -40 C, lies 51.7 MHz/V under 900, against twice 52.9 MHz/V. Resistance lowers Kvco, away from that limit, but the plan asks for twice the difference as margin, so the check ends with 1 and the miss stands as review finding W7.
 
+The sign-off holds the same margins at all 15 points with three binding project rows whose limits move in by twice these differences: tuning_low_rc (at most 433.0 MHz), tuning_high_rc (at least 681.2 MHz) and kvco_rc (405.9 to 794.1 MHz/V). The first two are met. kvco_rc misses at 10 of 30 slopes, all at -40 C, and stands in ``signoff/pending`` with its figure. ``tests/test_rccheck.py`` holds the three limits to the differences in ``doc/rc_check.rst``.
+
 The sizer against the testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -64,3 +64,20 @@ def test_a_sign_off_point_without_the_figure_fails():
 def test_the_rc_run_holds_the_sign_off_code():
     settings = tomllib.loads(rccheck.configuration(7))
     assert settings["bench"][0]["command"].endswith("--code 7 --hold-code")
+
+
+def test_the_rc_rows_keep_twice_the_recorded_difference():
+    """The project rows tuning_low_rc, tuning_high_rc and kvco_rc sit at least twice the difference of
+    doc/rc_check.rst inside the locked limits."""
+    import re
+    from pathlib import Path
+    text = Path("doc/rc_check.rst").read_text()
+    cells = re.findall(r"\* - (\w+)\n\s+- \S+\n\s+- \S+\n\s+- ([-+0-9.e]+)\n", text)
+    largest = {}
+    for name, difference in cells:
+        largest[name] = max(largest.get(name, 0.0), abs(float(difference)))
+    rows = {row["name"]: row for row in tomllib.loads(Path("signoff/ring_vco.toml").read_text())["spec"]}
+    assert rows["tuning_low_rc"]["max"] <= 450 - 2 * largest["f_low_mhz"]
+    assert rows["tuning_high_rc"]["min"] >= 620 + 2 * largest["f_high_mhz"]
+    assert rows["kvco_rc"]["min"] >= 300 + 2 * largest["kvco_mhz_per_v"]
+    assert rows["kvco_rc"]["max"] <= 900 - 2 * largest["kvco_mhz_per_v"]

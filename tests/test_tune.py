@@ -245,10 +245,7 @@ def test_a_twenty_picosecond_step_agrees_with_five(tmp_path):
     if not netlist.is_file():
         pytest.fail(kit.missing(netlist))
     header = tmp_path / "header.spice"
-    sections = kit.model_sections({"process": "tt"})
-    root = kit.kit_path() / "libs.tech/ngspice/models"
-    header.write_text("* tt\n" + "".join(f".lib {root / lib} {section}\n" for lib, section in sections)
-                      + ".temp 27\n.param vdd=1.2\n")
+    header.write_text(kit.header({"process": "tt"}, 27))
     run = tunebench.lock_runs(0.6, 1.2)[0]
     figures = {}
     for step in ("20p", "5p"):

@@ -2,7 +2,7 @@
 
 badringsizer sizes the 528 MHz reference loop of a band-group-1 UWB local-oscillator chain and proves every sized block in the IHP SG13G2 kit at 1.2 V. The loop is an integer-N PLL around a four-stage differential ring VCO. The sizer is a Python package that writes device sizes to `design/NAME.json`, and the schematics and layouts are built from that file. Sign-off is judged by the `signoff` command, not by checks of our own.
 
-So far we have the whole ring VCO cell `ring_vco` and its parts: the delay cell, the ring core with its two-loop replica bias, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, DRC, LVS and extraction). The sizer sizes them by hand in code and predicts the whole cell's tuning and current. The `core`, `crossing`, `pnoise`, `converter`, `control` and `tune` testbenches run on the extracted cells, and the sizer keeps its own device data (gm/ID tables and Pelgrom coefficients). The iq and startup testbenches, the faults, the charge pump and the closed loop are listed under `unbuilt:` in `signoff/pending`, with the rows the built cells miss.
+So far we have the whole ring VCO cell `ring_vco` and its parts: the delay cell, the ring core with its two-loop replica bias, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, DRC, LVS and extraction). The sizer sizes them in code, on hand models and with the control cells trimmed on their testbench, and predicts the whole cell's tuning and current. The `core`, `crossing`, `pnoise`, `converter`, `control` and `tune` testbenches run on the extracted cells, and the sizer keeps its own device data (gm/ID tables and Pelgrom coefficients). The iq and startup testbenches, the faults, the charge pump and the closed loop are listed under `unbuilt:` in `signoff/pending`, with the rows the built cells miss.
 
 ## Tools
 
