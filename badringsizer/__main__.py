@@ -65,6 +65,7 @@ def main(argv=None):
 
     if args.command == "size":
         design = ring_vco.size()
+        design.update(ring_vco.measured_entries(args.out))
         delay_cell.write(design, args.out)
         for key, value in design["predictions"].items():
             print(f"{key} = {value}")

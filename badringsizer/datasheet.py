@@ -1,6 +1,7 @@
 """Tables of the figures that a sign-off run printed at each point, for the notes under doc/."""
 
 import argparse
+import csv
 import re
 import sys
 import tomllib
@@ -120,8 +121,55 @@ TUNE_COLUMNS = [
 ]
 TUNE_ROWS = ("tuning_low", "tuning_high", "supply_current", "pushing", "kvco", "iq_error_corners", "tune_settled",
              "tune_lock")
+STARTUP_COLUMNS = [
+    ("start to 90 % of the swing at ip, in (ns)", "t_startup_ns", 1), ("swing loop inside 5 mV (ns)", "swing_loop_ns", 1),
+    ("current loop inside 5 mV (ns)", "current_loop_ns", 1), ("settled swing (V)", "swing_v", 3),
+    ("f at the typical code and vctrl (MHz)", "f_mhz", 1),
+]
+STARTUP_ROWS = ("startup",)
 BENCHES = {"core": ("Core", CORE_COLUMNS, CORE_ROWS), "control": ("Control", CONTROL_COLUMNS, CONTROL_ROWS),
-           "tune": ("Tune", TUNE_COLUMNS, TUNE_ROWS)}
+           "tune": ("Tune", TUNE_COLUMNS, TUNE_ROWS), "startup": ("Startup", STARTUP_COLUMNS, STARTUP_ROWS)}
+
+
+# THE SPECIFICATION AGAINST THE RUN
+
+def spec_values(run=RUN):
+    """{row: [(where, value)]} from the values.csv that a sign-off run leaves."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run 'make signoff' to make it")
+    rows = {}
+    with path.open(newline="") as stream:
+        for number, record in enumerate(csv.DictReader(stream), 2):
+            try:
+                rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number} is not a row, place and number") from None
+    return rows
+
+
+def spec_table(values, limits_path="signoff/ring_vco.limits.toml", stretch=False):
+    """An RST list-table of every row of the limits file: limit, worst value, where, margin and status."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - worst",
+             "     - where", "     - margin", "     - status"]
+    for spec in tomllib.loads(Path(limits_path).read_text()).get("spec", []):
+        if spec.get("stretch") and not stretch:
+            continue
+        low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+        limit = " to ".join(f"{v:g}" for v in (low, high) if v is not None) if low is not None and high is not None \
+            else (f"at least {low:g}" if low is not None else f"at most {high:g}" if high is not None else "none")
+        found = values.get(spec["name"])
+        if not found:
+            cells = ["not measured", "", "", "open"]
+        else:
+            points = {(where, k): {"x": [value]} for k, (where, value) in enumerate(found)}
+            (where, _), value, margin = worst(points, "x", low, high)
+            status = "met" if margin is None or margin >= 0 else "missed"
+            cells = [f"{value:.4g}", where, "" if margin is None else f"{margin:+.3g}", status]
+        if spec.get("stretch"):
+            cells[-1] += " (stretch)"
+        lines += [f"   * - {spec['name']}", f"     - {limit} {unit}".rstrip()] + [f"     - {c}".rstrip() for c in cells]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -129,7 +177,15 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--limits", nargs="+", default=["signoff/ring_vco.toml", "signoff/ring_vco.limits.toml"])
     parser.add_argument("--bench", choices=sorted(BENCHES), default="core")
+    parser.add_argument("--spec", action="store_true", help="the locked specification against the run, row by row")
     args = parser.parse_args(argv)
+    if args.spec:
+        try:
+            print(spec_table(spec_values(args.run), args.limits[-1], stretch=True))
+        except DatasheetError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     title, columns, rows = BENCHES[args.bench]
     try:
         points = collect(args.bench, args.run)

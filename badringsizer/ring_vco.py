@@ -1,5 +1,8 @@
 """The first cut of the whole VCO: every cell of design/ring_vco.json."""
 
+import json
+from pathlib import Path
+
 from . import control_cells, converter, delay_cell, vi
 
 
@@ -30,6 +33,21 @@ INSTANCES = [
 # (cells 2 and 4), and the wiring out to them. The MIM of every node gives up both.
 CONVERTERS_PER_NODE = 2
 RING_WIRING = 14.8e-15    # added to each ring node by ring_vco's own wiring, 13.7 to 15.4 fF in its extraction
+
+
+# entries that commands other than size write from sign-off runs, kept when the file is sized again
+MEASURED = ("typical",)
+
+
+def measured_entries(path):
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    try:
+        design = json.loads(path.read_text())
+    except ValueError:
+        raise delay_cell.SizingError(f"{path} is not JSON; remove it and run 'python -m badringsizer size'") from None
+    return {key: design[key] for key in MEASURED if key in design}
 
 
 def size():

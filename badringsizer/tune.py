@@ -145,6 +145,40 @@ def load(path=PREDICTIONS):
         raise TuneError(f"{path} holds no predictions ({error})") from None
 
 
+# TYPICAL POINT FOR THE IQ BENCH
+
+TYPICAL_POINT = ("tt", 27)
+
+
+def typical(measured, point=TYPICAL_POINT):
+    """Band code, 528 MHz vctrl and the slope of its grid step at the typical point of a sign-off run."""
+    figures = measured.get(point)
+    if figures is None:
+        raise TuneError(f"the sign-off run has no tune run at {point[0]} {point[1]} C")
+    try:
+        code, vctrl, frequency = (figures[name][0] for name in ("band_code", "vctrl_528_v", "f_lock_mhz"))
+    except (KeyError, IndexError):
+        raise TuneError(f"the tune run at {point[0]} {point[1]} C printed no band code, 528 MHz vctrl or "
+                        f"frequency there") from None
+    grid, curve = curves({point: figures})[point]
+    slope = tunebench.kvco(grid, curve, tunebench.LOCK_POINTS[1])
+    if slope is None or slope <= 0:
+        raise TuneError(f"the tune run at {point[0]} {point[1]} C has no grid step that holds 528 MHz")
+    return {"code": int(code), "vctrl": round(vctrl, 4), "f_mhz": round(frequency, 2),
+            "kvco_mhz_per_v": round(slope, 1), "point": f"{point[0]} {point[1]} C",
+            "from": "tune bench of signoff run signoff/ring_vco.toml, stored by python -m badringsizer tune --store"}
+
+
+def store(entry, path="design/ring_vco.json"):
+    path = Path(path)
+    if not path.is_file():
+        raise TuneError(f"{path} is missing; run 'python -m badringsizer size' to make it")
+    design = json.loads(path.read_text())
+    design["typical"] = entry
+    delay_cell.write(design, path)
+    return path
+
+
 # TUNING CURVES
 
 def curves(measured):
@@ -193,6 +227,8 @@ def main(argv=None):
     parser.add_argument("--predict", action="store_true", help=f"run the core's law and write {PREDICTIONS}")
     parser.add_argument("--run", default=str(datasheet.RUN), help="sign-off run folder that the comparison reads")
     parser.add_argument("--plot", metavar="PNG", help="draw the tuning curves of the sign-off run")
+    parser.add_argument("--store", action="store_true",
+                        help="store the typical point's band code and 528 MHz vctrl in design/ring_vco.json")
     args = parser.parse_args(argv)
     if args.predict:
         netlist = Path(args.netlist)
@@ -212,6 +248,11 @@ def main(argv=None):
         raise TuneError(str(error).replace("'make signoff'", "'signoff run signoff/ring_vco.toml'")) from None
     if args.plot:
         print(f"wrote {plot(measured, args.plot)}")
+        return 0
+    if args.store:
+        entry = typical(measured)
+        print(f"code {entry['code']}, vctrl {entry['vctrl']} V, {entry['f_mhz']} MHz, "
+              f"kvco {entry['kvco_mhz_per_v']} MHz/V at {entry['point']}; wrote {store(entry)}")
         return 0
     rows = compare(load(), measured, vi.load_control())
     for key, name, predicted, simulated, error in rows:

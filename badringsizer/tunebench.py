@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import time
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corebench, kit, ngspice
+from . import command, corebench, kit, ngspice
 from .corebench import CoreBenchError
 
 DECK = Path("benches/tune.sp")
@@ -34,9 +33,11 @@ BIAS_CURRENT = 20e-6      # the ibias pin's own current, counted in the supply c
 
 # RUNS (s): each starts from its operating point, so only the kick, the ring's start and the loops' answer to the
 # oscillation come before the window
-START = 8e-9
-WINDOW = 14e-9     # four periods at 300 MHz, below the slowest point of the curve
+START = 7e-9       # the slowest start, 0.35 V at ff and 85 C, still moves the first period after 5 ns
+WINDOW = 10e-9     # at least two whole periods down to 300 MHz, below the slowest point of the curve
+SLOW_WINDOW = 20e-9  # a band run that shows too few periods is run again with this window, down to 150 MHz
 CURRENT_PERIODS = 20
+CURVE_ROUNDS = 4   # rounds of grid runs that look for the steps holding 495 and 528 MHz
 DRIFT_LIMIT_PCT = 0.5
 
 
@@ -77,12 +78,12 @@ class Record:
 
 # RUN LISTS
 
-def band_runs(nominal):
-    return [Run(CALIBRATION_VOLTAGE, nominal, START + WINDOW)]
+def band_runs(nominal, window=WINDOW):
+    return [Run(CALIBRATION_VOLTAGE, nominal, START + window)]
 
 
-def curve_runs(nominal):
-    return [Run(v, nominal, START + WINDOW) for v in GRID]
+def curve_runs(nominal, grid=GRID):
+    return [Run(v, nominal, START + WINDOW) for v in grid]
 
 
 def lock_runs(vctrl, nominal, period=1 / 528e6):
@@ -93,8 +94,12 @@ def lock_runs(vctrl, nominal, period=1 / 528e6):
 
 
 def point_ns(nominal=1.2):
-    """Simulated ns of one point at most: every band run, the curve and the 528 MHz point."""
-    runs = BAND_RUNS * band_runs(nominal) + curve_runs(nominal) + lock_runs(CALIBRATION_VOLTAGE, nominal)
+    """Simulated ns of one point at most: every band run and one of them again with the long window, both ends
+    of the window, two grid runs in each round of the search for the 495 and 528 MHz steps, and the 528 MHz
+    point."""
+    curve = curve_runs(nominal, (GRID[0], GRID[-1]) + (CALIBRATION_VOLTAGE,) * 2 * CURVE_ROUNDS)
+    runs = BAND_RUNS * band_runs(nominal) + band_runs(nominal, SLOW_WINDOW) + curve + \
+        lock_runs(CALIBRATION_VOLTAGE, nominal)
     return sum(run.length for run in runs) * 1e9
 
 
@@ -171,7 +176,7 @@ def read_record(path):
 
 # FREQUENCY AND BAND
 
-def run_frequency(record, run, minimum=3):
+def run_frequency(record, run, minimum=2):
     """Frequency in MHz of the differential I output over the run's window, and its drift: the change of the mean
     period from the first half of the periods to the second, in %. None for both where the ring did not run."""
     crossings = corebench.rising_crossings(record.time, record.i, *run.window)
@@ -205,6 +210,34 @@ def step_ratio(measured, predicted):
 
 
 # TUNING FIGURES
+
+def wanted(known, targets=LOCK_POINTS, grid=GRID):
+    """Grid voltages still to run so that adjacent measured points hold each target frequency. A target is placed
+    by straight lines through the measured points; one outside the measured range needs nothing."""
+    points = sorted((v, f) for v, f in known.items() if f is not None)
+    needed = set()
+    for target in targets:
+        if any(a in known and b in known and known[a] is not None and known[b] is not None
+               and known[a] <= target <= known[b] for a, b in zip(grid, grid[1:])):
+            continue
+        estimate = None
+        for (v0, f0), (v1, f1) in zip(points, points[1:]):
+            if f0 <= target <= f1 and f1 > f0:
+                estimate = v0 + (target - f0) / (f1 - f0) * (v1 - v0)
+                break
+        if estimate is None:
+            continue
+        k = min(max(int((estimate - grid[0]) / (grid[1] - grid[0]) + 1e-9), 0), len(grid) - 2)
+        low, high = grid[k], grid[k + 1]
+        if low in known and high in known:
+            # both ends measured but the step misses the target: the curve bends, so take the next step over
+            k = k + 1 if known[high] is not None and known[high] < target else k - 1
+            if not 0 <= k <= len(grid) - 2:
+                continue
+            low, high = grid[k], grid[k + 1]
+        needed |= {v for v in (low, high) if v not in known}
+    return sorted(needed)
+
 
 def crossing(grid, curve, target):
     """vctrl where the curve first rises through the target on the grid, linear between points; None if not."""
@@ -312,6 +345,12 @@ def band_check(folder, start, ratio, header, netlist, nominal, step, log, hold=F
         record, = simulate(folder, f"band{attempt}", runs, code, header, netlist, step, log)
         frequency, moved = run_frequency(record, runs[0])
         if frequency is None:
+            # a ring far under the window, as under a fault of the tails, shows too few periods in a short run
+            log(f"too few periods at code {code}; the run is repeated with a {SLOW_WINDOW * 1e9:g} ns window")
+            runs = band_runs(nominal, SLOW_WINDOW)
+            record, = simulate(folder, f"band{attempt}slow", runs, code, header, netlist, step, log)
+            frequency, moved = run_frequency(record, runs[0])
+        if frequency is None:
             raise TuneBenchError(f"the ring did not run at code {code} and vctrl = {CALIBRATION_VOLTAGE} V")
         measured[code], drift = frequency, max(drift, moved)
         chosen = nearest_code(code, frequency, step_ratio(measured, ratio))
@@ -331,14 +370,24 @@ def measure(folder, start, ratio, header, netlist, nominal=1.2, step="20p", log=
     figures["band_runs"] = len(measured)
     figures["f_cal_mhz"] = measured[code]
 
-    # TUNING CURVE ON THE 50 MV GRID
-    runs = curve_runs(nominal)
-    records = simulate_split(folder, "curve", runs, code, header, netlist, step, log, workers)
-    curve = []
-    for record, run in zip(records, runs):
-        frequency, moved = run_frequency(record, run)
-        curve.append(frequency)
-        drift = max(drift, moved or 0.0)
+    # TUNING CURVE: BOTH ENDS, THEN THE GRID STEPS THAT HOLD 495 AND 528 MHZ
+    # The band check's last run is the grid point at 0.6 V of the chosen code.
+    known = {CALIBRATION_VOLTAGE: measured[code]}
+    grid = [GRID[0], GRID[-1]]
+    for round_ in range(CURVE_ROUNDS + 1):
+        runs = curve_runs(nominal, grid)
+        records = simulate_split(folder, f"curve{round_}", runs, code, header, netlist, step, log, workers)
+        for record, run in zip(records, runs):
+            frequency, moved = run_frequency(record, run)
+            known[run.vctrl] = frequency
+            drift = max(drift, moved or 0.0)
+        grid = wanted(known)
+        if not grid:
+            break
+    else:
+        log(f"the steps holding {LOCK_POINTS[0]:g} and {LOCK_POINTS[1]:g} MHz were not found in "
+            f"{CURVE_ROUNDS} rounds")
+    curve = [known.get(v) for v in GRID]
     figures["curve"] = dict(zip(GRID, curve))
     if curve[0] is not None:
         figures["f_low_mhz"] = curve[0]
@@ -403,26 +452,14 @@ def report(figures, out=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m badringsizer.tunebench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    command.signoff_arguments(parser)
     parser.add_argument("--step", default="20p")
     parser.add_argument("--code", type=int, help="start code in place of the prediction")
     parser.add_argument("--hold-code", action="store_true", help="keep the start code, as a check against another run")
     parser.add_argument("--workers", type=int, default=1,
                         help="sessions side by side; the sign-off runs its points in parallel and keeps 1")
     args = parser.parse_args(argv)
-    for name in ("corner", "header", "netlist", "dir"):
-        if getattr(args, name) is None:
-            raise TuneBenchError(f"no {name}: run under 'signoff run' or give --{name}")
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            raise TuneBenchError(f"{path} is missing")
-    if math.isnan(args.temp):
-        raise TuneBenchError("no temperature: run under 'signoff run' or give --temp")
+    command.check(args, TuneBenchError)
     prediction = load_predictions(args.corner, args.temp)
     start = prediction["code"] if args.code is None else args.code
 

@@ -29,7 +29,7 @@ Cqn qn 0 20f
 .control
 set num_threads=1
 * RUNS
-tran 20p 18n
+tran 20p 13n
 wrdata run0.txt v(vctrl) v(vdd) i(Vdd) v(ip) v(in) v(qp) v(qn)
 * END OF RUNS
 .endc

@@ -3,7 +3,7 @@ Design review findings
 
 The plan in *badringsizer architecture* went through one design review before any design work, and *Design review of the plan* gives each finding with its failing case and the fix taken into the plan. A second round reviewed the two-loop replica bias (findings R13 to R17 of that document). This page keeps our own record of those findings, of the findings of our own runs, and of a review of the bias as drawn. For each we note where the fix stands in the circuit and which test or sign-off run covers it.
 
-So far we have the whole ``ring_vco`` cell and its parts: the delay cell, the two-loop ring core, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, and signoff's drc, lvs and pex). We also have the sizer's hand sizing and the ``core``, ``crossing``, ``pnoise``, ``converter``, ``control`` and ``tune`` testbenches. The iq and startup testbenches, the faults, the charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
+So far we have the whole ``ring_vco`` cell and its parts: the delay cell, the two-loop ring core, the CML-to-CMOS converter with its dummy, the V-to-I converter and the band DAC (schematic, layout, and signoff's drc, lvs and pex). We also have the sizer's hand sizing, the ``core``, ``crossing``, ``pnoise``, ``converter``, ``control``, ``tune``, ``iq`` and ``startup`` testbenches, and the four faults of the ring VCO. The charge pump and the closed loop are not built. A finding that rests on one of those is marked "not yet covered", and its rows stand in ``signoff/pending`` under ``unbuilt:``.
 
 Findings
 --------
@@ -31,22 +31,22 @@ Findings
      - The I/Q budget left out the converters. Measured at one crossing after them, their offsets add about 4 degrees at 3 sigma, and 5 fF more on the wire that closes the ring gives -0.9 degrees.
      - serious
      - The figure is the lag of the fundamental, taken as the mean of the rising and falling differential crossings, which cancels converter offsets to first order. The budget is split by RSS (cells 1.1 degrees, converters 0.6, wiring 0.2), and converter gates are counted in the load. The four cells are placed two by two in the ring core layout.
-     - iq_error_corners on the tune testbench at 15 points (-0.32 to -0.17 degrees, without mismatch), and ``tests/test_tune.py``, which gives the lag of synthetic edges with a known lag and converter offset back. Not yet covered: iq_error with 40 samples and the quad_cap_doubled fault.
+     - iq_error_corners on the tune testbench at 15 points (-0.32 to -0.17 degrees, without mismatch), and ``tests/test_tune.py``, which gives the lag of synthetic edges with a known lag and converter offset back. iq_error with 40 samples misses (Q1), and the quad_cap_doubled fault cannot count until it passes (Q5).
    * - R4
      - At about 0.8 s per simulated ns for the whole cell, the planned testbenches need hours of CI on two cores, and a 5 us phase-noise record runs past the 30-minute limit of one run.
      - serious
      - Every testbench has a budget in simulated ns, with one or two transients per point on staircases of about 12 ns plateaus, iq samples started from the stored code and ``vctrl``, phase noise from about 300 cycles of period jitter and closed-loop runs started by .ic. The rate of the extracted core is measured first.
-     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget: ``core`` 94 ns, ``crossing`` none (DC), ``pnoise`` 600 ns, about 287 periods of jitter. ``.ci/run`` prints the wall time of each configuration and the core count, which are read at each review. The tune testbench's budget is 402 ns a point (``tunebench.point_ns``); the whole cell runs at about 0.7 s per simulated ns with capacitance only. Budgets of the iq and startup testbenches are not yet covered.
+     - ``python -m badringsizer rate`` measures the extracted ring core in seconds per simulated ns on one thread. ``tests/test_budget.py`` holds each deck's transient length to its budget: ``core`` 94 ns, ``crossing`` none (DC), ``pnoise`` 600 ns, about 287 periods of jitter. ``.ci/run`` prints the wall time of each configuration and the core count, which are read at each review. The tune testbench's budget is 331 ns a point (``tunebench.point_ns``, Q2), the iq testbench's 17 ns a sample and each retrim, the startup testbench's 200 ns; the whole cell runs at about 0.7 s per simulated ns with capacitance only. ``python -m badringsizer.budget`` gives the core-minutes of a sign-off run (budget table in *Ring VCO*).
    * - R5
      - Halving only the ring tails leaves the replica, ``vbp`` and the load resistance as they were. The ring runs at half current and half swing with the same delay, so tail_w_halved fails neither tuning_high nor supply_current.
      - serious
      - The fault halves every output device of the tail mirror, ring and replica alike. tuning_high then fails by value, and supply_current fails as not measured because the 528 MHz search (in may_fail) cannot reach its point.
-     - Not yet covered by the faults. With two loops the patch must also halve the load replica's sink (R13); ``python -m badringsizer tailfault`` shows the difference on the extracted core.
+     - The faults tail_w_halved_tuning (caught by tuning_high, 488.8 MHz at ss and 27 C) and tail_w_halved_current (caught by supply_current, not measured at 3 of 15 points). With two loops the patch also halves the load replica's sink (R13).
    * - R6
      - Opening the OTA output leaves ``vbp`` held by the compensation capacitor to ``vdd``. In a transient pushing then passes, and from a fresh operating point the loads turn off and the run is void.
      - serious
      - The fault cuts the wire from the replica output to the OTA sense input and ties that input to ``vss``, so ``vbp`` rails low and pushing fails by value. Moving the compensation capacitor to ground was rejected because it weakens supply rejection.
-     - Not yet covered. Planned: the fault replica_feedback_open.
+     - The fault replica_feedback_open, which cannot count while pushing misses on the clean design (W4); with it pushing is not measured (Q4).
    * - R7
      - At 1.1 V, ss and -40 C with the worst-case swing, the common source at the crossing settles near 0.29 V while the tail and its cascode need 0.30 V. The cascode loses its gain where the delay is set, and pushing rises to 10 to 20 %/V.
      - serious
@@ -66,7 +66,7 @@ Findings
      - A symmetric netlist ramped with its supply stays balanced, and growth from a rounding-level seed takes about 57 ns, past the 50 ns of the startup row.
      - minor
      - Every VCO testbench gives the ring the same short current pulse into one node of cell 1. trnoise cannot serve, because it does not repeat under sign-off.
-     - The ``core`` testbench applies the kick and prints the start time. The startup row is not yet covered.
+     - The ``core`` testbench applies the kick and prints the start time. The startup testbench gives the whole cell's start from a supply ramp, 86 to 146 ns at 15 points (Q6).
    * - R11
      - The charge-pump configuration has no VCO, PFD or divider, so a glitch measured "with the loop in lock" cannot be set up.
      - minor
@@ -81,17 +81,17 @@ Findings
      - With two loops, halving the ring tails and the half replica's tail is absorbed: OTA B raises ``vtn`` until the narrower tails carry the same current.
      - serious
      - The faults tail_w_halved_tuning and tail_w_halved_current also halve the load replica's sink ``MSI``, which sets every tail current.
-     - ``python -m badringsizer tailfault --itail 37.87e-6 43.67e-6`` on the extracted core: tails alone 526.7 against 528.1 MHz at tt and 27 C (absorbed), tails and sink 284.3 MHz; at ss and 85 C 524.7 and 291.0 against 526.1 MHz. The fault entries come with the whole cell.
+     - ``python -m badringsizer tailfault --itail 37.87e-6 43.67e-6`` on the extracted core: tails alone 526.7 against 528.1 MHz at tt and 27 C (absorbed), tails and sink 284.3 MHz; at ss and 85 C 524.7 and 291.0 against 526.1 MHz. The fault entries tail_w_halved_tuning and tail_w_halved_current catch their rows on the whole cell (Faults in *Ring VCO*).
    * - R14
      - At the supply step both biases start off; OTA A must slew its compensation node, and loop B cannot settle before the half replica's load conducts, so a short record ends before the swing settles.
      - serious for the startup testbench
      - A start-up circuit releases ``vcp`` once ``vnb`` conducts, and presets pull ``va`` and ``vtn`` up from 0 V. The startup record is 60 ns with the kick after the bias.
-     - ``python -m badringsizer ramp`` on the extracted core: both loops inside 5 mV by 91 ns at ss and -40 C and by 65 ns at ff and 85 C, the ring starting by itself before that. The bias starts, but too slowly for the 50 ns startup row; not yet solved.
+     - ``python -m badringsizer ramp`` on the extracted core: both loops inside 5 mV by 91 ns at ss and -40 C and by 65 ns at ff and 85 C, the ring starting by itself before that. The bias starts, but too slowly for the 50 ns startup row; not yet solved. The startup testbench on the whole cell: both loops inside 5 mV by 119 to 175 ns (Q6).
    * - R15
      - A tune point cannot fit in 80 ns, because every plateau needs both loops' settling plus its measuring window.
      - serious
      - Plateaus from the measured settling plus the window, one 528 MHz plateau for current, lag and the 1.2 V pushing point, the band check from the sizer's code.
-     - The settling figures of the ``core`` testbench (6 to 11 ns for a 50 mV supply step) are the input; the tune testbench is not built. Larger steps slew longer (B5).
+     - The settling figures of the ``core`` testbench (6 to 11 ns for a 50 mV supply step) are the input. The tune testbench starts every figure from its own operating point instead (W3). Larger steps slew longer (B5).
    * - R16
      - The VCO and CI budgets do not close with RC extraction of the whole cell.
      - serious
@@ -221,12 +221,12 @@ One reviewer with no part in the design read the locked specification, the plan,
      - A step of ``vctrl`` across the window moves ``va`` by 0.14 to 0.22 V, which OTA A slews at about 6 mV/ns, 24 to 38 ns, against plateaus sized from the 6 to 11 ns small-signal settling.
      - serious
      - The tune testbench starts each figure from its own operating point, so it has no plateau to size (finding W3). The slew stays for the closed loop.
-     - tune_settled on the tune testbench (largest drift of a window 0.057 %). The closed loop is not yet covered.
+     - tune_settled on the tune testbench (largest drift of a window 0.18 %). The closed loop is not yet covered.
    * - B6
      - The load replica's mismatch (3 % sigma of current at tt) moves the iq samples' frequency by more than the 2 % check.
      - minor
-     - To be met in the iq testbench: retrim ``vctrl`` for each sample or widen the check.
-     - Not yet covered (iq testbench not built).
+     - The iq testbench moves ``vctrl`` along the stored slope for a sample more than 2 % off, at most twice.
+     - The project row iq_frequency: 21 of 40 samples retrimmed, all within 518.8 to 538.2 MHz.
    * - B7
      - The core's pushing already exceeds its 2 %/V budget at hot corners, and the V-to-I fold and DAC add theirs.
      - minor
@@ -246,7 +246,7 @@ One reviewer with no part in the design read the locked specification, the plan,
      - The tail faults must halve only the current-setting device of the load replica's sink, not its cascode, booster, the ``itail`` diode, the ``vcn`` copy or the preset's detector.
      - minor
      - ``badringsizer/tailfault.py`` picks exactly the ring and half-replica tails and ``MSI``.
-     - ``tests/test_tailfault.py``. The fault entries are not built yet.
+     - ``tests/test_tailfault.py``, and ``tests/faults/tail_w_halved.patch``, which halves the same devices in the sources.
 
 Checked by the reviewer and no fault: replica_feedback_open still fails pushing (``va`` rails high, ``vbp`` settles at 0.10 to 0.26 V and the frequency stops following ``vctrl``); quad_cap_doubled is unaffected; the two loops form a cascade, ``vtn`` never feeds back into the swing loop. Not checked: OTA poles, the current loop at low ``itail`` (since measured, B2), extraction.
 
@@ -334,4 +334,50 @@ Found while the whole ``ring_vco`` cell was joined and its tune testbench writte
      - Wire resistance in ``ring_vco`` lowers Kvco by 42 and 53 MHz/V at tt, 27 C, and the kvco row keeps only 51.7 MHz/V of margin at its worst point (848 MHz/V at sf and -40 C), under the twice-the-difference the plan asks of every tuning row.
      - minor
      - None yet. The difference moves Kvco away from 900 MHz/V, so the row itself holds with resistance; a converter with a flatter curve at cold corners (more degeneration) would restore the margin.
-     - ``make rc-check``, which ends with 1 on it (``doc/rc_check.rst`` holds the figures), and the project row kvco_rc at 15 points (10 of 30 slopes over 794.1 MHz/V, all at -40 C), listed in ``signoff/pending``.
+     - ``make rc-check``, which ends with 1 on it (``doc/rc_check.rst`` holds the figures), and the project row kvco_rc at 15 points (11 of 30 slopes over 794.1 MHz/V, all at -40 C but one of 794.2 MHz/V at ff and 27 C), listed in ``signoff/pending``.
+
+
+Findings of the iq and startup testbenches and the faults
+---------------------------------------------------------
+
+Found while the iq and startup testbenches and the four faults of the architecture were added (sections Testbench ``iq``, Testbench ``startup`` and Faults in *Ring VCO*):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - Under mismatch the lag of Q behind I spreads with a sigma of 6.9 degrees over 40 samples at tt (mean -1.6, mean - 3 sigma -22.4, mean + 3 sigma +19.2 degrees), against 2 degrees at 3 sigma. Split on 15 samples with the ring nodes written, the converters' part has a sigma of 6.7 degrees and the ring's part (cell 3 behind cell 1) 0.80 degrees. The converters' delay is about 990 ps, nearly half a period, and under mismatch it moves with a sigma of 32 to 36 ps. Taking the mean of both edges cancels offsets, but not a delay that changes with current and slew. The ring's 0.80 degrees alone would give about 2.4 degrees at 3 sigma, over the 1.1 degrees the plan gave the cells.
+     - serious
+     - None yet. The converter's first stage runs on 10 uA and its mirrors are 0.13 um devices, so its delay and the spread of that delay are large. An AC-coupled inverter chain, searched on the schematic, spreads by 2.9 ps (0.55 degrees of lag) at about 8 uA more a converter; it is not drawn (*CML-to-CMOS converter*, section Delay mismatch). The ring cells need about half their spread as well: larger loads and tails, within the area row that already misses (W5).
+     - The locked row iq_error on the iq testbench, listed in ``signoff/pending`` with its figure; ``python -m badringsizer.iqreport --probe`` for the split.
+   * - Q2
+     - The first tune testbench spent up to 402 ns a point (11 curve runs of 22 ns). A fault's run of its row gets two of the eight cores, so each of the three faults on the tune testbench would have taken about 50 minutes.
+     - serious
+     - Runs of 7 ns start and 10 ns window, and a curve searched from both ends and the band check's 0.6 V run: at most 304 ns a point, about 170 ns in practice. Against the 11-point runs at the 15 points the range ends move by at most 0.1 MHz, Kvco by 0.8 MHz/V, the 528 MHz ``vctrl`` by 0.5 mV and pushing by 0.09 %/V.
+     - ``tests/test_tune.py`` (the search on straight, bent and saturating curves gives the slopes and the 528 MHz point of the whole curve) and the tune_settled row at 15 points; the fault runs' costs in the budget table of *Ring VCO*.
+   * - Q3
+     - R13 expected the halved tails to put 528 MHz out of reach at tt. At tt, 27 C the patched cell still reaches it at code 15 and 0.778 V, with 1.307 mA, so supply_current passes there.
+     - minor
+     - None needed: at ss and 85 C the curve at code 15 ends at 491 MHz, 528 MHz is out of reach, and the row fails as not measured, which catches the fault.
+     - The fault tail_w_halved_current.
+   * - Q4
+     - With the swing loop cut, the ring runs near 1.12 GHz whatever ``vctrl`` and the code, so pushing fails as not measured, not by value as R6 expected.
+     - minor
+     - None needed for the catch. The fault cannot count while pushing misses on the clean design (W4), and stands in ``signoff/pending`` until then.
+     - The fault replica_feedback_open.
+   * - Q5
+     - Doubling one load capacitor of cell 3 moves the lag by +2.2 degrees (tt, 27 C, no mismatch: +1.97 degrees). Alone that stays inside 2 degrees, so only the spread of the 40 samples takes the iq row past its limit, and with the spread of Q1 the row fails without the fault too.
+     - minor
+     - The fault stands in ``signoff/pending`` until iq_error passes on the clean design (Q1).
+     - The fault quad_cap_doubled.
+   * - Q6
+     - From a supply ramp both bias loops need 119 to 175 ns to get inside 5 mV in the whole cell (R14 estimated 25 to 35 ns, and the core alone with an ideal tail reference 62 to 91 ns). The I output reaches 90 % of its settled swing at 86 to 146 ns, against the 50 ns of the startup stretch row.
+     - serious for the startup row
+     - None yet. The record is 200 ns with the kick at 180 ns, after the latest loop. A start-up aid that presets ``vbp`` and ``vtn`` near their final values, and a faster start of the DAC mirror, are the candidates.
+     - The startup stretch row at 15 points.

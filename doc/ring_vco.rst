@@ -546,7 +546,7 @@ Testbench ``crossing``
 Testbench ``pnoise``
 --------------------
 
-``benches/pnoise.sp`` gives the locked stretch row phase_noise its figure on ``ring_core_c``, until the full ``ring_vco`` cell exists. It finds the ``itail`` for 528 MHz with two 18 ns runs and a secant step. It then biases a stand-alone delay cell at the ring's operating point (inputs and shorted outputs at the mean ring voltage, ``vbp`` from the core, tail from a copy of the core's cascode-bias branch) and reads the short-circuit noise current of its outputs with ``.noise`` at 528 MHz. A floating trnoise source of that density goes across the outputs of each of the four cells, with a 20 ps step and an amplitude of sqrt(S / (2 x 20 ps)). The last run lasts 564 ns, and ``python3 -m badringsizer.pnoise`` takes the period jitter from about 287 periods after 20 ns and prints L(1 MHz) = 10 log10(f0^3 sigma_T^2 / (1 MHz)^2), the white-noise case.
+``benches/pnoise.sp`` gives the locked stretch row phase_noise its figure on ``ring_core_c``, the core alone with capacitance-only extraction and 32 fF on each ring node in place of the converters and the cell's wiring. It stays there now that ``ring_vco`` exists: on the whole cell the 600 ns record would cost about 14 minutes a corner at 1.4 s per simulated ns, some 40 core-minutes in all, and the configuration with its faults already runs past its 30 minutes (section Testbench budget). The converters' and the control pair's own noise are therefore not in the figure. It finds the ``itail`` for 528 MHz with two 18 ns runs and a secant step. It then biases a stand-alone delay cell at the ring's operating point (inputs and shorted outputs at the mean ring voltage, ``vbp`` from the core, tail from a copy of the core's cascode-bias branch) and reads the short-circuit noise current of its outputs with ``.noise`` at 528 MHz. A floating trnoise source of that density goes across the outputs of each of the four cells, with a 20 ps step and an amplitude of sqrt(S / (2 x 20 ps)). The last run lasts 564 ns, and ``python3 -m badringsizer.pnoise`` takes the period jitter from about 287 periods after 20 ns and prints L(1 MHz) = 10 log10(f0^3 sigma_T^2 / (1 MHz)^2), the white-noise case.
 
 .. list-table:: ``signoff run signoff/ring_vco.toml``, stretch row phase_noise (at most -90 dBc/Hz)
    :header-rows: 1
@@ -959,12 +959,12 @@ The cell is one row at the core's height: 231.7 um x 52.4 um, 12144 um2, against
 Testbench ``tune``
 ~~~~~~~~~~~~~~~~~~
 
-The testbench is a command, ``python3 -m badringsizer.tunebench``, which signoff runs once for each of the 15 points on the extracted cell. It writes ``benches/tune.sp`` with the corner's header, the netlist, the band code and a list of runs, and each run starts from its own operating point with ``vctrl`` and ``vdd`` set, the start kick (50 uA for 0.3 ns into ``o1p``), 20 fF on each output pin and 20 uA out of ``ibias``. Every run lasts 8 ns for the kick, the ring's start and the loops' answer to the oscillation, then a 14 ns measuring window, four periods at 300 MHz. A first version held ``vctrl`` in plateaus of one transient; the frequency was still moving at the end of 20 ns plateaus, because the DAC mirror's gate is slow (review finding W3). From an operating point no figure waits on a step, and the project row tune_settled holds the measuring windows to a drift of the period of at most 0.5 % from their first half to their second.
+The testbench is a command, ``python3 -m badringsizer.tunebench``, which signoff runs once for each of the 15 points on the extracted cell. It writes ``benches/tune.sp`` with the corner's header, the netlist, the band code and a list of runs, and each run starts from its own operating point with ``vctrl`` and ``vdd`` set, the start kick (50 uA for 0.3 ns into ``o1p``), 20 fF on each output pin and 20 uA out of ``ibias``. Every run lasts 7 ns for the kick, the ring's start and the loops' answer to the oscillation, then a 10 ns measuring window, at least two whole periods down to 300 MHz. The slowest start is at 0.35 V at ff and 85 C, where a window from 5 ns read a drift of 0.96 % and one from 6 ns 0.009 %. A first version held ``vctrl`` in plateaus of one transient; the frequency was still moving at the end of 20 ns plateaus, because the DAC mirror's gate is slow (review finding W3). From an operating point no figure waits on a step, and the project row tune_settled holds the measuring windows to a drift of the period of at most 0.5 % from their first half to their second. The runs were 8 ns and 14 ns long in the first sign-off of the cell. They were shortened, and the curve searched rather than run whole, when the faults came, because a fault's run of the tune testbench gets two of the eight cores (review finding Q2).
 
 Per point:
 
 - Band check. A run at ``vctrl`` = 0.6 V at the code that the sizer predicts for the point (``design/tune.json``), then a jump to the code nearest 535 MHz by the known step ratio of the frequency (the DAC's 1.0576 to the power of the core's law), and once two codes are measured, by their measured ratio. The check stops when the code it would choose has been run, at most three runs, and keeps the measured code nearest 535 MHz.
-- Tuning curve. ``vctrl`` from 0.35 to 0.85 V in 50 mV steps with the chosen code, 11 runs: f_low_mhz and f_high_mhz are its ends, and kvco_mhz_per_v is the slope over the 50 mV step that holds 495 MHz and over the one that holds 528 MHz.
+- Tuning curve. ``vctrl`` on the 50 mV grid from 0.35 to 0.85 V with the chosen code. The band check's last run is the grid point at 0.6 V, and the ends are run next: f_low_mhz and f_high_mhz. Straight lines through the measured points then place 495 and 528 MHz, and the ends of the 50 mV steps that should hold them are run, in rounds, until two neighbouring grid points hold each target (at most four rounds, usually one or two runs). kvco_mhz_per_v is the slope over the step that holds 495 MHz and over the one that holds 528 MHz. A target outside the measured ends is not searched.
 - The 528 MHz point. ``vctrl`` is interpolated on the curve for 528 MHz. One run there with a window of 20 periods gives idd_ma (mean ``vdd`` current plus the 20 uA of ``ibias``) and iq_error_deg (the lag of Q behind I, the mean of the rising and falling differential crossings, less 90 degrees). Two more runs at 1.1 and 1.3 V give pushing_pct_per_v, printed twice and signed.
 
 A point whose curve does not reach 528 MHz prints no current, lag or pushing, so those rows fail as not measured and the run stays valid. A failed ngspice run ends the command with an error. The figures:
@@ -1026,45 +1026,14 @@ Simulation rate and step
      - 558.2
      - 1.31
 
-The rates were read while other runs shared the eight cores, so they are upper bounds. The 20 ps step reads 0.04 % less frequency and the same current, and the testbench keeps it. ``tests/test_tune.py`` repeats the comparison at each CI run on the schematic at tt, 27 C for frequency, current and lag, within 0.5 %, 1 % and 0.3 degrees. In the sign-off run the tune testbench simulated 5612 ns over its 15 points at about 1.0 s/ns, 96 core-minutes. The plan's budget table, measured on that run (``signoff run signoff/ring_vco.toml``, eight cores, 1315 s of wall time):
-
-.. list-table::
-   :header-rows: 1
-
-   * - testbench
-     - cell
-     - points
-     - simulated per point
-     - core-minutes
-   * - tune
-     - ``ring_vco``, capacitance only
-     - 15
-     - up to 402 ns (one to three band runs, 11 curve runs, 3 runs at 528 MHz) at about 1.0 s/ns
-     - 96
-   * - core
-     - ``ring_core``, wire resistance
-     - 15
-     - 94 ns at about 2 s/ns, in three sessions
-     - 42
-   * - pnoise
-     - ``ring_core_c``, capacitance only
-     - 3
-     - 600 ns
-     - 20
-   * - control, converter, crossing
-     - their cells
-     - 15 and 40 samples
-     - dc, 16 ns and dc
-     - 3
-
-The core-minutes are the spans of each run folder's files, so they count the time a run waited for a core. The iq, startup and fault runs are not built yet.
+The rates were read while other runs shared the eight cores, so they are upper bounds. The 20 ps step reads 0.04 % less frequency and the same current, and the testbench keeps it. ``tests/test_tune.py`` repeats the comparison at each CI run on the schematic at tt, 27 C for frequency, current and lag, within 0.5 %, 1 % and 0.3 degrees. In the first sign-off run of the cell the tune testbench, with the whole 11-point curve and 22 ns runs, simulated 5612 ns over its 15 points at about 1.0 s/ns, 96 core-minutes. The section Testbench budget below gives every testbench's cost in the sign-off run of this landing.
 
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off run (``signoff run signoff/ring_vco.toml`` on this landing's configuration, 1.2 V, capacitance-only extraction of ``ring_vco``); an earlier run of the same layout gave the same figures to the digits shown.
+The table is ``python -m badringsizer.datasheet --bench tune`` on the sign-off run of this landing (``signoff run signoff/ring_vco.toml``, 1.2 V, capacitance-only extraction of ``ring_vco``, runs of 7 ns start and 10 ns window, the curve searched).
 
-.. list-table:: Tune testbench on the extracted ``ring_vco`` at 15 points
+.. list-table:: Tune bench at 15 points
    :header-rows: 1
 
    * - point
@@ -1088,21 +1057,21 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.596
      - 528.0
      - 1.209
-     - 2.03 / 1.88
+     - 1.99 / 1.91
      - -0.23
-     - 0.02
+     - 0.13
    * - tt 27 C
      - 7
      - 534.2
-     - 347.4
+     - 347.5
      - 720.4
      - 775 / 776
      - 0.592
      - 528.0
      - 1.245
-     - 3.11 / 2.94
+     - 3.08 / 2.99
      - -0.23
-     - 0.03
+     - 0.09
    * - tt 85 C
      - 7
      - 540.1
@@ -1112,21 +1081,21 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.583
      - 528.0
      - 1.290
-     - 4.23 / 3.84
+     - 4.22 / 3.86
      - -0.23
      - 0.02
    * - ss -40 C
      - 10
-     - 526.0
+     - 526.1
      - 344.2
      - 723.9
-     - 816 / 816
+     - 816 / 817
      - 0.602
-     - 528.0
+     - 527.9
      - 1.252
-     - 2.28 / 1.52
+     - 2.21 / 1.57
      - -0.27
-     - 0.03
+     - 0.10
    * - ss 27 C
      - 10
      - 524.6
@@ -1134,11 +1103,11 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 707.7
      - 749 / 750
      - 0.605
-     - 528.0
+     - 527.9
      - 1.295
-     - 3.17 / 2.61
+     - 3.13 / 2.64
      - -0.28
-     - 0.02
+     - 0.09
    * - ss 85 C
      - 10
      - 524.7
@@ -1148,33 +1117,33 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.605
      - 528.0
      - 1.342
-     - 4.29 / 3.48
+     - 4.28 / 3.49
      - -0.29
      - 0.02
    * - ff -40 C
      - 3
-     - 528.8
-     - 320.3
-     - 727.9
-     - 848 / 848
+     - 528.9
+     - 320.4
+     - 728.0
+     - 849 / 849
      - 0.599
-     - 528.0
+     - 527.9
      - 1.155
-     - 2.06 / 2.04
+     - 2.01 / 2.10
      - -0.23
-     - 0.03
+     - 0.15
    * - ff 27 C
      - 3
-     - 534.6
-     - 341.2
+     - 534.7
+     - 341.3
      - 721.9
      - 794 / 787
      - 0.592
      - 528.0
      - 1.187
-     - 3.18 / 3.10
+     - 3.16 / 3.19
      - -0.23
-     - 0.04
+     - 0.05
    * - ff 85 C
      - 2
      - 525.5
@@ -1184,9 +1153,9 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.604
      - 528.0
      - 1.243
-     - 4.45 / 4.13
+     - 4.43 / 4.12
      - -0.20
-     - 0.06
+     - 0.03
    * - sf -40 C
      - 7
      - 528.2
@@ -1196,9 +1165,9 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.600
      - 528.0
      - 1.186
-     - 1.16 / 1.22
+     - 1.10 / 1.25
      - -0.32
-     - 0.02
+     - 0.18
    * - sf 27 C
      - 7
      - 530.1
@@ -1206,47 +1175,47 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 718.0
      - 783 / 783
      - 0.597
-     - 528.0
+     - 527.9
      - 1.223
-     - 2.36 / 2.29
+     - 2.34 / 2.36
      - -0.32
-     - 0.03
+     - 0.08
    * - sf 85 C
      - 7
      - 532.4
      - 358.3
      - 706.5
-     - 718 / 719
+     - 717 / 719
      - 0.594
      - 528.0
      - 1.265
-     - 3.43 / 3.15
+     - 3.42 / 3.20
      - -0.31
-     - 0.03
+     - 0.02
    * - fs -40 C
      - 7
      - 535.1
      - 335.9
      - 733.9
      - 833 / 833
-     - 0.592
-     - 528.0
+     - 0.591
+     - 527.9
      - 1.230
-     - 3.36 / 2.96
+     - 3.30 / 3.04
      - -0.17
-     - 0.03
+     - 0.05
    * - fs 27 C
      - 7
      - 538.7
-     - 353.4
+     - 353.5
      - 724.6
      - 767 / 769
      - 0.586
-     - 528.0
+     - 527.9
      - 1.267
-     - 4.10 / 3.88
+     - 4.04 / 3.92
      - -0.17
-     - 0.02
+     - 0.11
    * - fs 85 C
      - 6
      - 525.6
@@ -1256,24 +1225,25 @@ The table is ``python -m badringsizer.datasheet --bench tune`` on that sign-off 
      - 0.604
      - 527.9
      - 1.318
-     - 5.13 / 4.75
+     - 5.10 / 4.79
      - -0.17
-     - 0.03
+     - 0.02
 
 Every locked tune row is met at all 15 points but pushing:
 
 - tuning_low: 320 to 367 MHz at 0.35 V, worst at tt and 85 C (83 MHz of margin).
 - tuning_high: 691 to 734 MHz at 0.85 V, worst at fs and 85 C (71 MHz).
-- kvco: 676 to 848 MHz/V, worst at sf and -40 C (52 MHz/V under 900).
+- kvco: 676 to 849 MHz/V, worst at ff and -40 C (51 MHz/V under 900).
 - supply_current: 1.155 to 1.342 mA, worst at ss and 85 C (0.158 mA).
 - iq_error_corners: -0.32 to -0.17 degrees.
-- pushing: +1.16 to +5.13 %/V, past 5 %/V at one slope of the 30, fs and 85 C from 1.1 to 1.2 V. The core alone pushes +2.8 %/V there and the control pair's current +0.8 %/V, and the converters' input capacitance adds about 1.8 %/V (review finding W4). The row stands in ``signoff/pending`` with its figure.
+- pushing: +1.10 to +5.10 %/V, past 5 %/V at one slope of the 30, fs and 85 C from 1.1 to 1.2 V. The core alone pushes +2.8 %/V there and the control pair's current +0.8 %/V, and the converters' input capacitance adds about 1.8 %/V (review finding W4). The row stands in ``signoff/pending`` with its figure.
 
-The band check settled in one or two runs at every point, on codes 2 (ff, 85 C) to 10 (ss). At 0.6 V the chosen code gives 524.6 to 540.1 MHz, and the 528 MHz runs lie within 0.02 % of 528 MHz. The largest drift of a window is 0.057 %.
+The band check settled in one or two runs at every point, on codes 2 (ff, 85 C) to 10 (ss). At 0.6 V the chosen code gives 524.6 to 540.1 MHz, and the 528 MHz runs lie within 0.02 % of 528 MHz. The largest drift of a window is 0.18 % (sf, -40 C). The first sign-off of the cell ran the whole 11-point curve with 8 ns starts and 14 ns windows. Against its table at the 15 points the search moves the ends of the range by at most 0.1 MHz, Kvco by at most 0.8 MHz/V (the older table was rounded to 1 MHz/V), the 528 MHz ``vctrl`` by 0.5 mV and the current by 0.5 uA, and pushing by up to 0.09 %/V (+5.13 %/V then at its worst point).
 
 .. figure:: img/tuning_curves.png
 
-   Tuning curves of the 15 points with their chosen codes; the dotted lines are the 450 and 620 MHz ends of the range, the dashed line 528 MHz. Made by ``python -m badringsizer tune --plot doc/img/tuning_curves.png`` from the run above.
+
+   Tuning curves of the 15 points with their chosen codes; the dotted lines are the 450 and 620 MHz ends of the range, the dashed line 528 MHz. Only the grid points that the search ran are drawn, four to six of the 11 at each point. Made by ``python -m badringsizer tune --plot doc/img/tuning_curves.png`` from the run above.
 
 RC check
 ~~~~~~~~
@@ -1282,9 +1252,9 @@ The plan keeps ``ring_vco`` at capacitance only and checks the difference once. 
 
 .. include:: rc_check.rst
 
-The run above is ``make rc-check`` on this landing, against the sign-off run of the tables above, at the sign-off's code 7. Wire resistance lowers the frequency by 3.4 % at 0.6 V and Kvco by 42 and 53 MHz/V, and moves the lag by -0.33 degrees. tuning_low and tuning_high keep more than twice the difference as margin. kvco does not: its worst sign-off point, 848 MHz/V at sf and -40 C, lies 51.7 MHz/V under 900, against twice 52.9 MHz/V. Resistance lowers Kvco, away from that limit, but the plan asks for twice the difference as margin, so the check ends with 1 and the miss stands as review finding W7.
+The run above is ``make rc-check`` on the landing of the whole cell, against the first sign-off run of the cell (11-point curve, 8 ns starts), at the sign-off's code 7; it was not repeated with the shorter runs. Wire resistance lowers the frequency by 3.4 % at 0.6 V and Kvco by 42 and 53 MHz/V, and moves the lag by -0.33 degrees. tuning_low and tuning_high keep more than twice the difference as margin. kvco does not: its worst sign-off point, 848.6 MHz/V at ff and -40 C on this landing's run (848.3 MHz/V at sf and -40 C on the first), lies 51.4 MHz/V under 900, against twice 52.9 MHz/V. Resistance lowers Kvco, away from that limit, but the plan asks for twice the difference as margin, so the check ends with 1 and the miss stands as review finding W7.
 
-The sign-off holds the same margins at all 15 points with three binding project rows whose limits move in by twice these differences: tuning_low_rc (at most 433.0 MHz), tuning_high_rc (at least 681.2 MHz) and kvco_rc (405.9 to 794.1 MHz/V). The first two are met. kvco_rc misses at 10 of 30 slopes, all at -40 C, and stands in ``signoff/pending`` with its figure. ``tests/test_rccheck.py`` holds the three limits to the differences in ``doc/rc_check.rst``.
+The sign-off holds the same margins at all 15 points with three binding project rows whose limits move in by twice these differences: tuning_low_rc (at most 433.0 MHz), tuning_high_rc (at least 681.2 MHz) and kvco_rc (405.9 to 794.1 MHz/V). The first two are met. kvco_rc misses at 11 of 30 slopes, all at -40 C but one of 794.2 MHz/V at ff and 27 C, and stands in ``signoff/pending`` with its figure. ``tests/test_rccheck.py`` holds the three limits to the differences in ``doc/rc_check.rst``.
 
 The sizer against the testbench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1331,5 +1301,416 @@ The sizer against the testbench
      - 675 / 767 (-12.1 %); 673 / 769 (-12.5 %)
      - 1.235 / 1.267 (-2.5 %)
 
-No figure misses by more than 15 % (``python -m badringsizer tune`` prints 0 of 35 rows beyond 15 %, with both Kvco values and f_start_mhz). The hand model reads Kvco 7 to 15 % low everywhere, the most at ff (-14.7 %): the predicted curve is flatter at the top of the window, where the converter's hand model runs short of the extracted pair's current (finding C3 of the control cells has the same sign at the bottom). The frequencies lie within 6 % once moved to the chosen code, and the current within 4 %. The tune testbench also prints f_start_mhz, the frequency at 0.6 V at the predicted code itself, which needs no move: the prediction reads 1.0 to 4.0 % low (ss 27 C: 525.5 MHz predicted, 547.6 MHz on the testbench).
+No figure misses by more than 15 % (``python -m badringsizer tune`` prints 0 of 35 rows beyond 15 %, with both Kvco values and f_start_mhz). The table comes from the first sign-off of the cell; on this landing's run the comparison moves by at most 0.1 MHz and 1 MHz/V and still prints 0 of 35. The hand model reads Kvco 7 to 15 % low everywhere, the most at ff (-14.7 %): the predicted curve is flatter at the top of the window, where the converter's hand model runs short of the extracted pair's current (finding C3 of the control cells has the same sign at the bottom). The frequencies lie within 6 % once moved to the chosen code, and the current within 4 %. The tune testbench also prints f_start_mhz, the frequency at 0.6 V at the predicted code itself, which needs no move: the prediction reads 1.0 to 4.0 % low (ss 27 C: 525.5 MHz predicted, 547.6 MHz on the testbench).
+
+Testbench ``iq``
+~~~~~~~~~~~~~~~~
+
+The testbench is a command, ``python3 -m badringsizer.iqbench``, which signoff runs once for each of 40 mismatch samples at tt, 27 C. Each sample's header holds the kit's mismatch sections and the sample's own seed. The command runs the tune testbench's deck at the typical point stored in ``design/ring_vco.json``: code 7, ``vctrl`` = 0.592 V and a slope of 776.2 MHz/V there. ``python -m badringsizer tune --store`` took them from the tune testbench at tt, 27 C of a sign-off run, and ``size`` keeps the entry when it writes the file again. One run of 17 ns (the tune runs' 7 ns start and a 10 ns window, five periods) gives the frequency and the lag. Mismatch moves the frequency of a sample by a few percent (review finding B6), so a sample that runs more than 2 % off 528 MHz is run again with ``vctrl`` moved along the stored slope, at most twice. Its lag is printed only once it runs within 2 %, so a sample that cannot be brought there fails the row as not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - limit
+   * - iq_error_deg
+     - iq_error (locked)
+     - mean - 3 sigma and mean + 3 sigma of the 40 samples within 2 degrees
+   * - f_mhz
+     - iq_frequency (project)
+     - every sample's measured run within 2 % of 528 MHz
+   * - vctrl_v, trims, drift_pct
+     - printed
+     - the run's ``vctrl``, the number of retrims and the drift of its window
+
+``tests/test_iq.py`` holds the retrim and the 2 % check (cases just inside and just past 2 % on both sides, a sample that stays off frequency, a ring that does not run) and the reading of the stored point; the lag itself is the tune testbench's measurement, held in ``tests/test_tune.py`` to synthetic edges with a known lag.
+
+The sign-off run of this landing (``signoff run signoff/ring_vco.toml``) gives, as ``python -m badringsizer.iqreport`` prints it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - samples measured, retrimmed
+     - 40, 21
+   * - frequency of the measured runs
+     - 518.8 to 538.2 MHz
+   * - mean lag error
+     - -1.59 degrees
+   * - sigma
+     - 6.93 degrees
+   * - mean - 3 sigma, mean + 3 sigma
+     - -22.39, +19.20 degrees
+   * - least, greatest sample
+     - -15.78, +15.02 degrees
+
+The iq_error row misses by a factor of ten and stands in ``signoff/pending``. ``python -m badringsizer.iqreport --probe N`` runs sample N again with the ring nodes of cells 1 and 3 written, and splits its lag into the ring's part (cell 3 behind cell 1, less 90 degrees) and the converters' part (the rest).
+
+Over these 15 samples the ring's part has a sigma of 0.80 degrees and the converters' 6.7 degrees. The ring alone would therefore reach about 2.4 degrees at 3 sigma, past the row even with ideal converters and over the 1.1 degrees that the plan gave the cells.
+
+.. list-table:: Lag error of 15 samples split by ``python -m badringsizer.iqreport --probe 1 2 ... 14 25`` (degrees)
+   :header-rows: 1
+
+   * - sample
+     - whole path
+     - ring, cell 1 to cell 3
+     - converters
+   * - 1
+     - +0.62
+     - +0.46
+     - +0.16
+   * - 2
+     - -8.62
+     - -0.78
+     - -7.84
+   * - 3
+     - -15.78
+     - -0.20
+     - -15.59
+   * - 4
+     - -1.41
+     - -1.12
+     - -0.29
+   * - 5
+     - -2.47
+     - +0.96
+     - -3.43
+   * - 6
+     - -0.40
+     - +0.72
+     - -1.12
+   * - 7
+     - -1.30
+     - -1.11
+     - -0.19
+   * - 8
+     - +2.76
+     - -0.55
+     - +3.31
+   * - 9
+     - -1.42
+     - -0.12
+     - -1.29
+   * - 10
+     - -1.17
+     - +0.73
+     - -1.90
+   * - 11
+     - -1.20
+     - -0.32
+     - -0.88
+   * - 12
+     - -4.43
+     - +1.00
+     - -5.43
+   * - 13
+     - -0.24
+     - +0.44
+     - -0.69
+   * - 14
+     - -5.69
+     - +0.18
+     - -5.87
+   * - 25
+     - +15.02
+     - -1.42
+     - +16.43
+
+The converters carry most of the spread. Their delay is about 990 ps, and under mismatch it moves with a sigma of 32 to 36 ps (``tools/converter_mismatch.py``, *CML-to-CMOS converter*, section Delay mismatch). Review finding Q1 holds the miss and the converter studied in its place.
+
+.. figure:: img/iq_lags.png
+
+   The lag errors of the 40 samples; the dotted lines are the limits of 2 degrees, the dashed lines mean - 3 sigma and mean + 3 sigma. Made by ``python -m badringsizer.iqreport --histogram doc/img/iq_lags.png`` from the run above.
+
+Testbench ``startup``
+~~~~~~~~~~~~~~~~~~~~~
+
+The testbench is a command, ``python3 -m badringsizer.startupbench``, that runs ``benches/startup.sp`` at each of the 15 points. ``vdd`` and the 20 uA into ``ibias`` ramp together from 0 V in 2 ns, so the operating point at time 0 is all zero and the transient starts without ``uic``. The band pins follow ``vdd``, ``vctrl`` is held at the typical point of ``design/ring_vco.json`` (code 7, 0.592 V) and each output carries 20 fF. The ring gets the kick of every testbench (50 uA for 0.3 ns into ``o1p``) at 180 ns, after the latest loop has settled, and the record is 200 ns at a 20 ps step.
+
+t_startup_ns runs from the start of the ramp to the moment after which the envelope of ``ip - in`` stays at or above 90 % of the settled swing. The envelope is the peak of each half-cycle, linear between peaks, and the settled swing is the mean peak over the last five periods. A half-cycle longer than one settled period counts as no oscillation, so an output held at a rail or toggling at less than half the settled frequency is not counted as swing. Where the peaks or the period still move by more than 2 % over the last five periods, or the record holds fewer than five periods, no t_startup_ns is printed and the row fails as not measured. The testbench also prints the settled swing, the frequency and, for each loop, when its error (``lrep - vsref``, ``rep - vsref``) stays inside 5 mV before the kick. ``tests/test_startup.py`` holds the measurement to synthetic envelopes with a known 90 % time, and fails one that never settles, a record too short and a garbled waveform.
+
+The table is ``python -m badringsizer.datasheet --bench startup`` on the sign-off run of this landing:
+
+.. list-table:: Startup bench at 15 points
+   :header-rows: 1
+
+   * - point
+     - start to 90 % of the swing at ip, in (ns)
+     - swing loop inside 5 mV (ns)
+     - current loop inside 5 mV (ns)
+     - settled swing (V)
+     - f at the typical code and vctrl (MHz)
+   * - tt -40 C
+     - 133.0
+     - 142.7
+     - 144.9
+     - 1.209
+     - 525.6
+   * - tt 27 C
+     - 122.5
+     - 154.1
+     - 139.5
+     - 1.206
+     - 529.4
+   * - tt 85 C
+     - 114.1
+     - 162.1
+     - 142.4
+     - 1.205
+     - 536.2
+   * - ss -40 C
+     - 145.7
+     - 155.3
+     - 159.7
+     - 1.212
+     - 457.0
+   * - ss 27 C
+     - 138.9
+     - 147.0
+     - 152.5
+     - 1.209
+     - 457.1
+   * - ss 85 C
+     - 133.8
+     - 175.5
+     - 160.4
+     - 1.207
+     - 458.3
+   * - ff -40 C
+     - 112.5
+     - 118.9
+     - 123.8
+     - 1.207
+     - 622.6
+   * - ff 27 C
+     - 105.0
+     - 141.5
+     - 123.6
+     - 1.205
+     - 630.9
+   * - ff 85 C
+     - 85.9
+     - 147.9
+     - 122.7
+     - 1.204
+     - 649.4
+   * - sf -40 C
+     - 130.6
+     - 140.2
+     - 142.8
+     - 1.215
+     - 522.4
+   * - sf 27 C
+     - 120.7
+     - 154.0
+     - 134.3
+     - 1.212
+     - 525.1
+   * - sf 85 C
+     - 112.9
+     - 161.2
+     - 139.4
+     - 1.209
+     - 528.4
+   * - fs -40 C
+     - 133.1
+     - 141.3
+     - 146.2
+     - 1.206
+     - 529.5
+   * - fs 27 C
+     - 125.2
+     - 135.2
+     - 142.8
+     - 1.205
+     - 534.0
+   * - fs 85 C
+     - 108.5
+     - 162.1
+     - 142.7
+     - 1.204
+     - 545.3
+
+The stretch row (50 ns) is missed at every point, by 36 to 96 ns. Both loops start from the ramp at every point, with no state in which the bias sticks, but they need 119 to 175 ns to get inside 5 mV, against the 25 to 35 ns of review finding R14 and the 62 to 91 ns of the core alone with an ideal tail reference (section Start-up from a supply ramp). In the whole cell the tail reference itself comes up through the V-to-I converter and the DAC mirror, whose gate is slow (review finding W3). The ring starts by itself well before the bias settles, because the extracted layout is not symmetric, and first runs far below its final frequency. The converters give full swing as soon as the ring toggles them, so the figure marks the moment at which the ring runs above half its final frequency. At ss and -40 C, ``o1p - o1n`` swings about 1.1 V from 98 ns and falls to about 0.2 V at 147 ns, when the swing loop takes hold. Review finding Q6 holds the miss.
+
+The plan's 60 ns record holds no settled swing at any point: at 60 ns no point has a running I output, and neither loop is inside 5 mV. Runs without a kick, cut at 5 ns steps, give the figure within 0.5 ns of its final value from records of 125 ns (ff, 27 C) to 170 ns (ss, -40 C), so the record is 200 ns with the kick at 180 ns. At tt, 27 C a 5 ps step gives 122.505 ns against 122.499 ns at 20 ps, and the loop times agree within 0.03 ns.
+
+.. figure:: img/startup_ss_m40.png
+
+   Both loop errors, the ring at cell 1, and ``ip - in`` with ``vdd`` from the supply ramp at ss and -40 C, code 7, 0.6 V. Made by ``python3 -m badringsizer.startupbench --corner ss --temp -40 --code 7 --vctrl 0.6 --header HEADER --netlist NETLIST --dir DIR --png doc/img/startup_ss_m40.png`` with the header and netlist of the tune testbench's run at that point.
+
+.. figure:: img/startup_ff_85.png
+
+   The same at ff and 85 C. Made by the same command with ``--corner ff --temp 85 --png doc/img/startup_ff_85.png``.
+
+Faults
+~~~~~~
+
+Each fault of the architecture is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. The sign-off applies it to a copy of the project, runs ``make all`` there, which rebuilds the netlists and layouts that the patch touches, and simulates the fault's row alone at all of its points. A fault counts only when that row passes on the clean design and fails on the copy. ``tests/test_faults.py`` checks that the configuration lists the four faults, that each patch says what it is, and that each applies cleanly to a fresh clone (``patch --dry-run -p1``). Each patched copy passes drc and lvs (``signoff run signoff/ring_vco.toml --only drc,lvs,pex`` in a clone with the patch applied).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - the patch
+     - must fail
+     - result
+   * - tail_w_halved_tuning
+     - halves the ring tails (``M6``, 50.8 to 25.4 um), the half replica's tail ``MR6`` and the load replica's sink ``MSI``, in ``design/ring_vco.json`` and both schematics
+     - tuning_high, by value
+     - caught: 488.8 MHz at ss and 27 C, 12 of 15 points under 620 MHz (first run below)
+   * - tail_w_halved_current
+     - the same patch
+     - supply_current, as not measured where 528 MHz is out of reach
+     - caught: no current at 3 of 15 points (ss at -40 C first), where the curve at code 15 ends under 528 MHz
+   * - replica_feedback_open
+     - takes the gate of ``MNOB``, OTA A's sense input, off the load replica's drain ``lrep`` and ties it to ``vss``, in the layout's wiring table and the schematic
+     - pushing
+     - cannot count: pushing misses on the clean design (W4). With the fault the ring runs near 1.12 GHz whatever ``vctrl`` and the code, and pushing is not measured at any point (Q4)
+   * - quad_cap_doubled
+     - adds a second MIM of the load size from ``o3p`` to ``vss`` in ``ring_vco``, so cell 3 carries twice its load on one side
+     - iq_error, by the shift of the mean
+     - cannot count: iq_error misses on the clean design (Q1). With the fault the mean lag moves from -1.6 to +2.4 degrees over the same 40 samples (Q5)
+
+At tt and 27 C without mismatch the tail patch reaches 528 MHz at code 15 and 0.778 V (1.307 mA), so supply_current catches it only at the points where the curve ends under 528 MHz (Q3). The figures above come from the first sign-off run with the faults (runs of 5 ns start). In the second (7 ns start) the halved tails ran under 300 MHz at the predicted code at 10 points, where the 10 ns window held too few periods, and the tune testbench ended with an error at 10 of 15 points, which is no catch. A band run that shows too few periods is now repeated with a 20 ns window, which measures down to 150 MHz (``tests/test_tune.py``).
+
+Testbench budget
+~~~~~~~~~~~~~~~~
+
+The core-minutes are ``python -m badringsizer.budget`` on the second sign-off run with the faults (``signoff run signoff/ring_vco.toml``, eight cores): the span of each run folder, which counts the time a run waited for a core. A fault runs its row on two of the eight cores, side by side with the other three, so its figure is wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - cell
+     - points
+     - simulated per point
+     - core-minutes
+   * - tune
+     - ``ring_vco``, capacitance only
+     - 15
+     - about 176 ns (up to 331), at about 0.7 s/ns
+     - 30.0
+   * - iq
+     - ``ring_vco``, capacitance only
+     - 40 samples
+     - 17 ns, 34 ns for the 21 retrimmed
+     - 11.3
+   * - startup
+     - ``ring_vco``, capacitance only
+     - 15
+     - 200 ns at about 0.5 s/ns
+     - 25.6
+   * - core
+     - ``ring_core``, wire resistance
+     - 15
+     - 94 ns, in three sessions
+     - 35.9
+   * - pnoise
+     - ``ring_core_c``, capacitance only
+     - 3
+     - 600 ns
+     - 21.3
+   * - control, converter, crossing
+     - their cells
+     - 15 and 40 samples
+     - dc, 16 ns and dc
+     - 2.6
+   * - fault tail_w_halved_tuning, tail_w_halved_current
+     - patched ``ring_vco``
+     - 15 each
+     - the tune testbench
+     - 15.3 and 15.4 minutes of wall time in the first run, all 15 points
+   * - fault replica_feedback_open
+     - patched ``ring_vco``
+     - 15
+     - the tune testbench, without its 528 MHz runs
+     - 7.0 minutes of wall time, all 15 points
+   * - fault quad_cap_doubled
+     - patched ``ring_vco``
+     - 40 samples
+     - the iq testbench, 31 of the 40 samples retrimmed
+     - 7.7 minutes of wall time, all 40 samples
+
+The specification check took 1019 s and the faults 459 s in the second run, where two of the fault runs ended early; the first took 1053 s and 922 s. The configuration with its faults therefore needs about 33 minutes on eight cores, over the 30 minutes asked of it: the faults wait on their slowest run, a tail fault on two cores. The plan's budget of 9 core-minutes for the startup testbench assumed a 60 ns record; it takes 25.6.
+
+Datasheet
+~~~~~~~~~
+
+The locked specification against the sign-off run of this landing, row by row, as ``python -m badringsizer.datasheet --spec`` prints it (worst value, where it occurs and its margin over the 15 points, the 40 samples or the cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - margin
+     - status
+   * - tuning_low
+     - at most 450 MHz
+     - 367.3
+     - tt temp=85
+     - +82.7
+     - met
+   * - tuning_high
+     - at least 620 MHz
+     - 691.3
+     - fs temp=85
+     - +71.3
+     - met
+   * - supply_current
+     - at most 1.5 mA
+     - 1.342
+     - ss temp=85
+     - +0.158
+     - met
+   * - pushing
+     - -5 to 5 %/V
+     - 5.096
+     - fs temp=85
+     - -0.0958
+     - missed
+   * - kvco
+     - 300 to 900 MHz/V
+     - 848.6
+     - ff temp=-40
+     - +51.4
+     - met
+   * - iq_error
+     - -2 to 2 deg
+     - -22.39
+     - tt, 3sigma of 40 samples
+     - -20.4
+     - missed
+   * - iq_error_corners
+     - -2 to 2 deg
+     - -0.3246
+     - sf temp=-40
+     - +1.68
+     - met
+   * - area
+     - at most 10000 um2
+     - 1.214e+04
+     - the bounding box of ring_vco
+     - -2.14e+03
+     - missed
+   * - phase_noise
+     - at most -90 dBc/Hz
+     - -91.05
+     - ff
+     - +1.05
+     - met (stretch)
+   * - startup
+     - at most 50 ns
+     - 145.7
+     - ss temp=-40
+     - -95.7
+     - missed (stretch)
+
+The rows that miss stand in ``signoff/pending`` with their figures: pushing (W4), iq_error (Q1) and area (W5). The stretch rows print their figures and gate nothing: phase_noise from the core alone (section Testbench ``pnoise``), startup (Q6).
 

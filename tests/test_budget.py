@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from badringsizer import budget
@@ -69,3 +71,30 @@ def test_crossing_bench_bias_is_four_times_the_cascode_bias_branch():
         width, length = total_width(name)
         assert width == pytest.approx(4 * devices[name]["w"])
         assert length == pytest.approx(devices[name]["l"])
+
+
+def timed(path, moment):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("x")
+    os.utime(path, (moment, moment))
+
+
+def test_a_run_is_costed_from_the_spans_of_its_folders(tmp_path):
+    timed(tmp_path / "spec" / "tune" / "tt_temp_27" / "a.log", 1000)
+    timed(tmp_path / "spec" / "tune" / "tt_temp_27" / "b" / "run0.txt", 1000 + 180)
+    timed(tmp_path / "spec" / "tune" / "ss_temp_85" / "a.log", 5000)
+    timed(tmp_path / "spec" / "tune" / "ss_temp_85" / "b.log", 5000 + 60)
+    timed(tmp_path / "faults" / "quad" / "build.log", 100)
+    timed(tmp_path / "faults" / "quad" / "run" / "report.json", 100 + 600)
+    benches, faults = budget.run_cost(tmp_path)
+    # 3 and 1 minutes; the gap between the points is waiting, not counted
+    assert benches == {"tune": (2, pytest.approx(4.0))}
+    assert faults == {"quad": pytest.approx(10.0)}
+
+
+def test_a_run_without_spec_or_with_an_empty_point_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="signoff run"):
+        budget.run_cost(tmp_path)
+    (tmp_path / "spec" / "tune" / "tt_temp_27").mkdir(parents=True)
+    with pytest.raises(budget.BudgetError, match="too few files"):
+        budget.run_cost(tmp_path)

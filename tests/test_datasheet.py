@@ -52,3 +52,66 @@ def test_missing_run_garbled_value_and_missing_figure_fail(tmp_path, run):
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         datasheet.collect("core", run)
     assert datasheet.parse("f_mhz = 1e3\n", "x") == {"f_mhz": [1000.0]}
+
+
+# SPECIFICATION TABLE
+
+LIMITS = """
+[[spec]]
+name = "swing"
+figure = "b.swing_v"
+min = 0.3
+max = 0.5
+unit = "V"
+
+[[spec]]
+name = "noise"
+figure = "b.pn"
+max = -90
+stretch = true
+
+[[spec]]
+name = "start"
+figure = "b.t_ns"
+max = 50
+"""
+
+
+def spec_run(tmp_path, rows):
+    (tmp_path / "spec").mkdir(exist_ok=True)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{where},{value},V,layout\n" for row, where, value in rows))
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    return datasheet.spec_values(tmp_path), limits
+
+
+def cells_of(text, row):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {row}")
+    return [line.strip()[2:] for line in lines[start + 1:start + 6]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_spec_table_takes_the_value_nearest_either_limit_in_both_orders(tmp_path, order):
+    values, limits = spec_run(tmp_path, [("swing", "tt temp=27", 0.45), ("swing", "ss temp=85", 0.32)][::order])
+    assert cells_of(datasheet.spec_table(values, limits), "swing") == ["0.3 to 0.5 V", "0.32", "ss temp=85", "+0.02",
+                                                                     "met"]
+
+
+def test_a_value_just_past_a_limit_is_missed_and_a_row_without_values_is_open(tmp_path):
+    values, limits = spec_run(tmp_path, [("swing", "tt temp=27", 0.501)])
+    text = datasheet.spec_table(values, limits, stretch=True)
+    assert cells_of(text, "swing")[-2:] == ["-0.001", "missed"]
+    assert cells_of(text, "start")[1:] == ["not measured", "", "", "open"]
+    assert cells_of(text, "noise")[-1] == "open (stretch)"
+    assert "noise" not in datasheet.spec_table(values, limits)
+
+
+def test_a_missing_or_garbled_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make signoff"):
+        datasheet.spec_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nswing,tt,abc,V,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="values.csv:2"):
+        datasheet.spec_values(tmp_path)

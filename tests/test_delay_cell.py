@@ -162,7 +162,21 @@ def test_design_with_a_negative_width_fails(tmp_path):
 
 def test_committed_design_is_the_sizer_output():
     from badringsizer import ring_vco
-    assert dc.load("design/ring_vco.json") == json.loads(json.dumps(ring_vco.size()))
+    design = ring_vco.size()
+    design.update(ring_vco.measured_entries("design/ring_vco.json"))
+    assert dc.load("design/ring_vco.json") == json.loads(json.dumps(design))
+    assert "typical" in design
+
+
+def test_sizing_again_keeps_the_measured_typical_point_and_a_garbled_file_fails(tmp_path):
+    from badringsizer import ring_vco
+    path = tmp_path / "ring_vco.json"
+    path.write_text(json.dumps({"cells": {}, "typical": {"code": 7, "vctrl": 0.592}}))
+    assert ring_vco.measured_entries(path) == {"typical": {"code": 7, "vctrl": 0.592}}
+    assert ring_vco.measured_entries(tmp_path / "none.json") == {}
+    path.write_text("{not json")
+    with pytest.raises(dc.SizingError):
+        ring_vco.measured_entries(path)
 
 
 # SECOND SIMULATION OF ONE HAND-MODEL POINT

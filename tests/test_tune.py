@@ -159,7 +159,7 @@ def test_supply_current_over_too_few_periods_fails():
 
 def test_a_point_keeps_to_its_budget():
     from badringsizer import budget
-    assert 350 < tunebench.point_ns() <= budget.BUDGET_NS["tune"]
+    assert 200 < tunebench.point_ns() <= budget.BUDGET_NS["tune"]
 
 
 def test_tuning_curves_are_read_from_their_figures():
@@ -218,7 +218,7 @@ def test_a_drift_is_the_change_of_period_across_the_window():
     record = tunebench.Record(moments, *(7 * [i]))
     record.ip, record.in_ = i, 0 * i
     found, drift = tunebench.run_frequency(record, tunebench.Run(0.6, 1.2, moments[-1]))
-    # the window holds 8 to 20 ns of a rise of 1 % over 20 ns; its halves lie 0.3 % apart
+    # the window holds 7 to 20 ns of a rise of 1 % over 20 ns; its halves lie about 0.33 % apart
     assert 0.2 < drift < 0.4
     assert found == pytest.approx(500 * (1 + 0.01 * (tunebench.START + moments[-1]) / 2 / moments[-1]), rel=2e-3)
 
@@ -363,3 +363,89 @@ def test_a_held_code_is_run_once_even_when_another_lies_nearer(monkeypatch):
     # runs, on the measured code nearest 535 MHz (all equal here, so the lowest)
     code, measured, _ = tunebench.band_check("x", 8, 1.045, "h", "n", 1.2, "20p", print)
     assert calls[1:] == [8, 10, 12] and code == 8
+
+
+# SEARCH FOR THE 495 AND 528 MHZ STEPS
+
+def bent(v):
+    """A curve that bends, so a straight line through the ends misplaces both targets."""
+    return 300 + 700 * (v - 0.35) + 900 * (v - 0.35) ** 2
+
+
+def search(curve, start=None):
+    known = {tunebench.CALIBRATION_VOLTAGE: curve(tunebench.CALIBRATION_VOLTAGE)} if start is None else start
+    known.update({v: curve(v) for v in (tunebench.GRID[0], tunebench.GRID[-1])})
+    for _ in range(tunebench.CURVE_ROUNDS):
+        needed = tunebench.wanted(known)
+        if not needed:
+            break
+        known.update({v: curve(v) for v in needed})
+    return known
+
+
+@pytest.mark.parametrize("curve", [lambda v: 495 + 776 * (v - 0.548), bent, lambda v: 700 - 900 * (0.85 - v) ** 2])
+def test_the_search_finds_the_slopes_of_the_whole_curve(curve):
+    known = search(curve)
+    assert not tunebench.wanted(known)
+    full = [curve(v) for v in tunebench.GRID]
+    part = [known.get(v) for v in tunebench.GRID]
+    for target in tunebench.LOCK_POINTS:
+        assert tunebench.kvco(tunebench.GRID, part, target) == pytest.approx(tunebench.kvco(tunebench.GRID, full, target))
+    assert tunebench.crossing(tunebench.GRID, part, 528) == pytest.approx(tunebench.crossing(tunebench.GRID, full, 528))
+    assert len(known) < len(tunebench.GRID)
+
+
+def test_targets_outside_the_measured_range_need_no_run():
+    assert tunebench.wanted({0.35: 300.0, 0.6: 400.0, 0.85: 480.0}) == []
+    assert tunebench.wanted({0.35: 550.0, 0.6: 700.0, 0.85: 900.0}) == []
+
+
+def test_a_step_that_misses_its_target_moves_to_the_next():
+    # a straight line from 0.35 to 0.6 V puts 495 MHz in the step from 0.55 to 0.6 V
+    known = {0.35: 300.0, 0.6: 540.0, 0.85: 700.0}
+    assert tunebench.wanted(known, targets=(495.0,)) == [0.55]
+    # the curve bends, 0.55 V reads over 495 MHz, so the step below is run
+    known[0.55] = 500.0
+    assert tunebench.wanted(known, targets=(495.0,)) == [0.5]
+    known[0.5] = 470.0
+    assert tunebench.wanted(known, targets=(495.0,)) == []
+
+
+def test_a_ring_that_stops_on_the_grid_is_not_searched_forever(monkeypatch):
+    calls = []
+
+    def fake(folder, name, runs, code, *args):
+        calls.append([run.vctrl for run in runs])
+        moments = np.linspace(0, runs[0].length, 400)
+        zeros = moments * 0
+        return [tunebench.Record(moments, *([zeros] * 7)) for _ in runs]
+    monkeypatch.setattr(tunebench, "simulate", fake)
+    monkeypatch.setattr(tunebench, "band_check", lambda *args: (7, {7: 534.0}, 0.0))
+    figures = tunebench.measure("x", 7, 1.0576, "h", "n", log=lambda line: None)
+    assert calls == [[0.35], [0.85]] or calls == [[0.35, 0.85]]
+    assert "f_low_mhz" not in figures and "vctrl_528_v" not in figures
+
+
+def test_a_slow_ring_is_measured_again_with_the_long_window(monkeypatch):
+    calls = []
+
+    def fake(folder, name, runs, code, *args):
+        calls.append((name, round(runs[0].length * 1e9)))
+        # 180 MHz: two crossings at most in the short window, three periods in the long one
+        moments, i, q = edges(90, periods=int(runs[0].length * 180e6) + 1, frequency=180e6)
+        return [tunebench.Record(moments, moments * 0, moments * 0, moments * 0, i, 0 * i, q, 0 * q)]
+    monkeypatch.setattr(tunebench, "simulate", fake)
+    code, measured, _ = tunebench.band_check("x", 8, 1.0576, "h", "n", 1.2, "20p", lambda line: None, hold=True)
+    short = round((tunebench.START + tunebench.WINDOW) * 1e9)
+    assert calls == [("band0", short), ("band0slow", round((tunebench.START + tunebench.SLOW_WINDOW) * 1e9))]
+    assert measured[8] == pytest.approx(180.0, rel=2e-3)
+
+
+def test_a_ring_that_does_not_run_in_the_long_window_either_fails(monkeypatch):
+    def fake(folder, name, runs, code, *args):
+        moments = np.linspace(0, runs[0].length, 400)
+        zeros = moments * 0
+        return [tunebench.Record(moments, *([zeros] * 7))]
+    monkeypatch.setattr(tunebench, "simulate", fake)
+    with pytest.raises(tunebench.TuneBenchError, match="did not run"):
+        tunebench.band_check("x", 8, 1.0576, "h", "n", 1.2, "20p", lambda line: None)
