@@ -357,10 +357,10 @@ Found while the iq and startup testbenches and the four faults of the architectu
      - None yet. The converter's first stage runs on 10 uA and its mirrors are 0.13 um devices, so its delay and the spread of that delay are large. An AC-coupled inverter chain, searched on the schematic, spreads by 2.9 ps (0.55 degrees of lag) at about 8 uA more a converter; it is not drawn (*CML-to-CMOS converter*, section Delay mismatch). The ring cells need about half their spread as well: larger loads and tails, within the area row that already misses (W5).
      - The locked row iq_error on the iq testbench, listed in ``signoff/pending`` with its figure; ``python -m badringsizer.iqreport --probe`` for the split.
    * - Q2
-     - The first tune testbench spent up to 402 ns a point (11 curve runs of 22 ns). A fault's run of its row gets two of the eight cores, so each of the three faults on the tune testbench would have taken about 50 minutes.
+     - The first tune testbench spent up to 402 ns a point (11 curve runs of 22 ns). A fault's run of its row gets two of the eight cores, so each of the three faults on the tune testbench would have taken about 50 minutes (estimated from the 96 core-minutes of the clean run; not run).
      - serious
-     - Runs of 7 ns start and 10 ns window, and a curve searched from both ends and the band check's 0.6 V run: at most 304 ns a point, about 170 ns in practice. Against the 11-point runs at the 15 points the range ends move by at most 0.1 MHz, Kvco by 0.8 MHz/V, the 528 MHz ``vctrl`` by 0.5 mV and pushing by 0.09 %/V.
-     - ``tests/test_tune.py`` (the search on straight, bent and saturating curves gives the slopes and the 528 MHz point of the whole curve) and the tune_settled row at 15 points; the fault runs' costs in the budget table of *Ring VCO*.
+     - Runs of 7 ns start and 10 ns window, and a curve searched from both ends and the band check's 0.6 V run: at most 331 ns a point with one band run repeated at 20 ns for a slow ring, about 176 ns in practice. Against the 11-point runs at the 15 points the range ends move by at most 0.1 MHz, Kvco by 0.8 MHz/V, the 528 MHz ``vctrl`` by 0.5 mV and pushing by 0.09 %/V.
+     - ``tests/test_tune.py`` (the search on straight, bent and saturating curves gives the slopes and the 528 MHz point of the whole curve) and the tune_settled row at 15 points; the fault runs' costs in the budget table of *Ring VCO*: 33 minutes for the configuration with its faults, still over 30.
    * - Q3
      - R13 expected the halved tails to put 528 MHz out of reach at tt. At tt, 27 C the patched cell still reaches it at code 15 and 0.778 V, with 1.307 mA, so supply_current passes there.
      - minor

@@ -1348,7 +1348,7 @@ The sign-off run of this landing (``signoff run signoff/ring_vco.toml``) gives, 
 
 The iq_error row misses by a factor of ten and stands in ``signoff/pending``. ``python -m badringsizer.iqreport --probe N`` runs sample N again with the ring nodes of cells 1 and 3 written, and splits its lag into the ring's part (cell 3 behind cell 1, less 90 degrees) and the converters' part (the rest).
 
-Over these 15 samples the ring's part has a sigma of 0.80 degrees and the converters' 6.7 degrees. The ring alone would therefore reach about 2.4 degrees at 3 sigma, past the row even with ideal converters and over the 1.1 degrees that the plan gave the cells.
+Over the 15 samples of the table below the ring's part has a sigma of 0.80 degrees and the converters' 6.7 degrees. The ring alone would therefore reach about 2.4 degrees at 3 sigma, past the row even with ideal converters and over the 1.1 degrees that the plan gave the cells.
 
 .. list-table:: Lag error of 15 samples split by ``python -m badringsizer.iqreport --probe 1 2 ... 14 25`` (degrees)
    :header-rows: 1
@@ -1560,7 +1560,7 @@ Each fault of the architecture is a patch under ``tests/faults/`` whose first li
    * - tail_w_halved_tuning
      - halves the ring tails (``M6``, 50.8 to 25.4 um), the half replica's tail ``MR6`` and the load replica's sink ``MSI``, in ``design/ring_vco.json`` and both schematics
      - tuning_high, by value
-     - caught: 488.8 MHz at ss and 27 C, 12 of 15 points under 620 MHz (first run below)
+     - caught: 488.8 MHz at ss and 27 C, 12 of 15 points under 620 MHz
    * - tail_w_halved_current
      - the same patch
      - supply_current, as not measured where 528 MHz is out of reach
@@ -1574,12 +1574,12 @@ Each fault of the architecture is a patch under ``tests/faults/`` whose first li
      - iq_error, by the shift of the mean
      - cannot count: iq_error misses on the clean design (Q1). With the fault the mean lag moves from -1.6 to +2.4 degrees over the same 40 samples (Q5)
 
-At tt and 27 C without mismatch the tail patch reaches 528 MHz at code 15 and 0.778 V (1.307 mA), so supply_current catches it only at the points where the curve ends under 528 MHz (Q3). The figures above come from the first sign-off run with the faults (runs of 5 ns start). In the second (7 ns start) the halved tails ran under 300 MHz at the predicted code at 10 points, where the 10 ns window held too few periods, and the tune testbench ended with an error at 10 of 15 points, which is no catch. A band run that shows too few periods is now repeated with a 20 ns window, which measures down to 150 MHz (``tests/test_tune.py``).
+At tt and 27 C without mismatch the tail patch reaches 528 MHz at code 15 and 0.778 V (1.307 mA), so supply_current catches it only at the points where the curve ends under 528 MHz (Q3). The results come from ``.ci/run`` on a fresh clone of this landing (``signoff run signoff/ring_vco.toml``, 1990 s on eight cores). An earlier run with the faults found a flaw of the tune testbench: the halved tails ran near 281 MHz at the predicted code, where the 10 ns window held too few periods, and the testbench ended with an error at 10 of 15 points, which is no catch. A band run that shows too few periods is now repeated with a 20 ns window, which measures down to 150 MHz (``tests/test_tune.py``). In the run above that happened at 20 points of the two tail faults.
 
 Testbench budget
 ~~~~~~~~~~~~~~~~
 
-The core-minutes are ``python -m badringsizer.budget`` on the second sign-off run with the faults (``signoff run signoff/ring_vco.toml``, eight cores): the span of each run folder, which counts the time a run waited for a core. A fault runs its row on two of the eight cores, side by side with the other three, so its figure is wall time.
+The core-minutes are ``python -m badringsizer.budget`` on the sign-off run of ``.ci/run`` above (eight cores): the span of each run folder, which counts the time a run waited for a core. A fault runs its row on two of the eight cores, side by side with the other three, so its figure is wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1593,49 +1593,49 @@ The core-minutes are ``python -m badringsizer.budget`` on the second sign-off ru
      - ``ring_vco``, capacitance only
      - 15
      - about 176 ns (up to 331), at about 0.7 s/ns
-     - 30.0
+     - 34.9
    * - iq
      - ``ring_vco``, capacitance only
      - 40 samples
      - 17 ns, 34 ns for the 21 retrimmed
-     - 11.3
+     - 12.8
    * - startup
      - ``ring_vco``, capacitance only
      - 15
      - 200 ns at about 0.5 s/ns
-     - 25.6
+     - 22.9
    * - core
      - ``ring_core``, wire resistance
      - 15
      - 94 ns, in three sessions
-     - 35.9
+     - 39.1
    * - pnoise
      - ``ring_core_c``, capacitance only
      - 3
      - 600 ns
-     - 21.3
+     - 21.0
    * - control, converter, crossing
      - their cells
      - 15 and 40 samples
      - dc, 16 ns and dc
-     - 2.6
+     - 2.5
    * - fault tail_w_halved_tuning, tail_w_halved_current
      - patched ``ring_vco``
      - 15 each
      - the tune testbench
-     - 15.3 and 15.4 minutes of wall time in the first run, all 15 points
+     - 15.3 minutes of wall time each, all 15 points
    * - fault replica_feedback_open
      - patched ``ring_vco``
      - 15
      - the tune testbench, without its 528 MHz runs
-     - 7.0 minutes of wall time, all 15 points
+     - 6.9 minutes of wall time, all 15 points
    * - fault quad_cap_doubled
      - patched ``ring_vco``
      - 40 samples
      - the iq testbench, 31 of the 40 samples retrimmed
-     - 7.7 minutes of wall time, all 40 samples
+     - 7.9 minutes of wall time, all 40 samples
 
-The specification check took 1019 s and the faults 459 s in the second run, where two of the fault runs ended early; the first took 1053 s and 922 s. The configuration with its faults therefore needs about 33 minutes on eight cores, over the 30 minutes asked of it: the faults wait on their slowest run, a tail fault on two cores. The plan's budget of 9 core-minutes for the startup testbench assumed a 60 ns record; it takes 25.6.
+The specification check took 1069 s and the faults 920 s, so the configuration with its faults needs 33 minutes on eight cores, over the 30 minutes asked of it. The faults wait on their slowest run, a tail fault on two cores. The plan's budget of 9 core-minutes for the startup testbench assumed a 60 ns record; it takes 22.9. The whole ``.ci/run`` took 2284 s.
 
 Datasheet
 ~~~~~~~~~
