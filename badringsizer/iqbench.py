@@ -10,9 +10,8 @@ from . import command, kit, tunebench
 from .tunebench import Run, TuneBenchError
 
 DESIGN = Path("design/ring_vco.json")
-TARGET_MHZ = 528.0
+TARGET_MHZ = tunebench.LOCK_POINTS[1]
 TOLERANCE = 0.02          # each sample must run within 2 % of 528 MHz
-WINDOW = 10e-9            # five periods at 528 MHz after the tune bench's start
 TRIMS = 2                 # vctrl retrims of a sample off frequency
 VCTRL_RANGE = (0.2, 1.0)
 
@@ -23,7 +22,7 @@ class IqBenchError(RuntimeError):
 
 def sample_ns():
     """Simulated ns of one sample at most: the first run and every retrim."""
-    return (TRIMS + 1) * (tunebench.START + WINDOW) * 1e9
+    return (TRIMS + 1) * (tunebench.START + tunebench.WINDOW) * 1e9
 
 
 def load_typical(path=DESIGN):
@@ -52,11 +51,12 @@ def retrim(vctrl, frequency, kvco, target=TARGET_MHZ):
 
 
 def measure(folder, code, vctrl, kvco, header, netlist, nominal=1.2, step="20p", log=print, trims=TRIMS):
-    """Runs the sample at the stored vctrl and, while it runs more than 2 % off 528 MHz, at a retrimmed vctrl.
-    Returns the figures of the last run; iq_error_deg only where that run lies within 2 %."""
+    """Runs the sample at the stored vctrl and, while it runs more than 2 % off 528 MHz, at a retrimmed vctrl,
+    each run as long as one of the tune bench's. Returns the figures of the last run; iq_error_deg only where
+    that run lies within 2 %."""
     figures = {}
     for attempt in range(trims + 1):
-        run = Run(vctrl, nominal, tunebench.START + WINDOW)
+        run = Run(vctrl, nominal, tunebench.START + tunebench.WINDOW)
         try:
             record, = tunebench.simulate(folder, f"iq{attempt}", [run], code, header, netlist, step, log)
         except TuneBenchError as error:
@@ -81,11 +81,6 @@ def measure(folder, code, vctrl, kvco, header, netlist, nominal=1.2, step="20p",
     return figures
 
 
-def report(figures, out=print):
-    for name, value in figures.items():
-        out(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m badringsizer.iqbench")
     command.signoff_arguments(parser, corner=False)
@@ -100,7 +95,7 @@ def main(argv=None):
 
     figures = measure(args.dir, code, vctrl, kvco, Path(args.header).resolve(), Path(args.netlist).resolve(),
                       args.vdd, args.step, log)
-    report(figures)
+    tunebench.report(figures)
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, command, corebench, iqbench, ngspice
+from . import budget, command, corebench, iqbench, ngspice, tunebench
 from .corebench import CoreBenchError
 from .ramp import started
 
@@ -16,8 +16,6 @@ DECK = Path("benches/startup.sp")
 WAVEFORM = "startup.txt"
 COLUMNS = ("vdd", "ip", "in", "o1p", "o1n", "lrep", "rep", "vsref")
 RAMP_START = 0.0         # s, where the deck's supply ramp leaves 0 V
-CODES = 16
-SECONDS_PER_NS = 30      # a session that runs slower than this is taken as hung
 
 # SETTLED SWING
 LEVEL = 0.9
@@ -150,8 +148,8 @@ def deck_record(body):
 
 def deck(body, code, vctrl, vdd, kick, record, header, netlist, step=None):
     """The bench's own deck with its settings, after the corner's header and the netlist."""
-    if not 0 <= code < CODES:
-        raise StartupBenchError(f"band code {code} lies outside 0 to {CODES - 1}")
+    if not 0 <= code < tunebench.CODES:
+        raise StartupBenchError(f"band code {code} lies outside 0 to {tunebench.CODES - 1}")
     if not 0 < kick < record:
         raise StartupBenchError(f"the kick at {kick * 1e9:g} ns lies outside the {record * 1e9:g} ns record")
     title, _, text = body.partition("\n")
@@ -171,7 +169,7 @@ def simulate(folder, text, record, log=print):
     folder = Path(folder)
     began = time.monotonic()
     try:
-        ok, _ = ngspice.session(folder, text, max(600, SECONDS_PER_NS * record * 1e9))
+        ok, _ = ngspice.session(folder, text, max(600, tunebench.SECONDS_PER_NS * record * 1e9))
     except ngspice.SimulationError as error:
         raise StartupBenchError(str(error)) from None
     log(f"startup: {record * 1e9:.0f} ns in {time.monotonic() - began:.0f} s")

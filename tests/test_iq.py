@@ -124,8 +124,8 @@ def test_a_ring_that_does_not_run_fails(monkeypatch):
 
 def test_a_sample_keeps_to_its_budget():
     # architecture, simulation budget: 25 ns a sample, retrims aside
-    assert (tunebench.START + iqbench.WINDOW) * 1e9 <= 25
-    assert iqbench.sample_ns() == pytest.approx((iqbench.TRIMS + 1) * (tunebench.START + iqbench.WINDOW) * 1e9)
+    assert (tunebench.START + tunebench.WINDOW) * 1e9 <= 25
+    assert iqbench.sample_ns() == pytest.approx((iqbench.TRIMS + 1) * (tunebench.START + tunebench.WINDOW) * 1e9)
 
 
 def test_the_bench_without_its_inputs_fails(tmp_path):
