@@ -213,10 +213,10 @@ One reviewer with no part in the design read the locked specification, the plan,
      - Fixed: the detectors are a half of ``MNPD`` and a twelfth of a ring tail against 1.25 uA, so they hold the followers off down to a twentieth of the 528 MHz current. The first cut sourced 9.9 uA at 0.3 times ``itail``.
      - ``python -m badringsizer presets`` (largest follower current 0.01 nA over 0.3 to 1.6 times ``itail`` at 15 points and 1.1 and 1.3 V) and ``tests/test_presets.py``.
    * - B4
-     - The bias network's noise (OTA A and the swing reference) reaches the frequency through the loads, near -90 dBc/Hz at 1 MHz in a hand estimate, and the noise testbench injects only the delay cells' noise.
+     - Flicker noise of the load replicas ``MLR`` and ``MR3``, copied onto every ring cell by both loops, alone fails the stretch row phase_noise at 1 MHz.
      - serious
-     - Not fixed yet: filter ``vsref`` and enlarge OTA A's input devices, and inject the bias noise in the testbench.
-     - Not yet covered; the phase_noise row (stretch) reads -90.3 to -93.0 dBc/Hz without it.
+     - Not fixed yet.
+     - Not covered, since ``pnoise`` injects only delay-cell white noise.
    * - B5
      - A step of ``vctrl`` across the window moves ``va`` by 0.14 to 0.22 V, which OTA A slews at about 6 mV/ns, 24 to 38 ns, against plateaus sized from the 6 to 11 ns small-signal settling.
      - serious

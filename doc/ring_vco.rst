@@ -38,7 +38,7 @@ Start-up: ``vcp`` (the PMOS cascode bias) and ``vnb`` (the NMOS bias from ``ibia
      - 1.2 V and ground; ``vss`` is the only net that taps the substrate
    * - ibias
      - input
-     - 20 uA sunk by the chip bias generator
+     - 20 uA sunk by the chip bias generator. The pin follows ``vdd``, so the sink must hold its current over the pin's voltage (a cascoded sink), because any change adds to pushing.
    * - itail
      - input
      - reference current, about 38 uA for 528 MHz at tt (150 uA in each ring tail)
@@ -568,7 +568,7 @@ Testbench ``pnoise``
      - 2506
      - 4.47
 
-The figure is a score, not a gate: trnoise does not repeat under ``signoff``, and earlier whole runs moved by up to 1 dB at ff, which is the worst each time. Only the delay cells' own noise is injected. The bias network's noise (OTA A, the swing reference and its current copy) reaches the frequency through the loads and is left out; the review estimates it near -90 dBc/Hz at 1 MHz on its own (finding B4). Flicker noise is left out too.
+The figure is a score, not a gate: trnoise does not repeat under ``signoff``, and earlier whole runs moved by up to 1 dB at ff, which is the worst each time. The bias network's noise is left out. It is mostly the flicker noise of the load replicas ``MLR`` and ``MR3``, which the loops copy onto the ring's loads and tails through ``vbp`` and ``vtn``, and it alone fails the stretch row at 1 MHz at tt, ss and ff (finding B4). The figure above covers only the delay cells' white noise.
 
 Control input
 -------------
@@ -936,10 +936,10 @@ Whole cell
      - ground, the only net that taps the substrate
    * - vctrl
      - input
-     - control voltage, 0.35 to 0.85 V; gates only
+     - control voltage, 0.35 to 0.85 V at 1.2 V, gates only. The loop must hold it inside the window, because at slow corners and -40 C the converters stop toggling just above it (at 1.1 V already at its top) while the ring runs on.
    * - ibias
      - input
-     - 20 uA sunk by the chip bias generator
+     - 20 uA sunk by the chip bias generator. The pin follows ``vdd``, so the sink must hold its current over the pin's voltage (a cascoded sink), because any change adds to pushing.
    * - band0 to band3
      - input
      - band code at CMOS levels, band3 the MSB
@@ -1640,7 +1640,7 @@ The specification check took 1069 s and the faults 920 s, so the configuration w
 Datasheet
 ~~~~~~~~~
 
-The locked specification against the sign-off run of this landing, row by row, as ``python -m badringsizer.datasheet --spec`` prints it (worst value, where it occurs and its margin over the 15 points, the 40 samples or the cell):
+The locked specification against the sign-off run of this landing, row by row, as ``python -m badringsizer.datasheet --spec`` prints it (worst value, where it occurs and its margin over the 15 points, the 40 samples or the cell). The status of phase_noise differs from the command's "met (stretch)", which judges only the figure, and the figure covers the delay cells alone.
 
 .. list-table::
    :header-rows: 1
@@ -1704,7 +1704,7 @@ The locked specification against the sign-off run of this landing, row by row, a
      - -91.05
      - ff
      - +1.05
-     - met (stretch)
+     - met for the delay cells' white noise alone, fails with the bias network's noise (stretch)
    * - startup
      - at most 50 ns
      - 145.7
@@ -1712,5 +1712,5 @@ The locked specification against the sign-off run of this landing, row by row, a
      - -95.7
      - missed (stretch)
 
-The rows that miss stand in ``signoff/pending`` with their figures: pushing (W4), iq_error (Q1) and area (W5). The stretch rows print their figures and gate nothing: phase_noise from the core alone (section Testbench ``pnoise``), startup (Q6).
+The rows that miss stand in ``signoff/pending`` with their figures: pushing (W4), iq_error (Q1) and area (W5). The stretch rows print their figures and gate nothing. The phase_noise row is met for the delay cells' white noise alone and fails with the bias network's noise (section Testbench ``pnoise``, finding B4). The startup row misses (Q6).
 
